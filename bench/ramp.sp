@@ -1,0 +1,14 @@
+elaramp ramp: settled levels after each step, leak off, from reset
+
+.param trim_code=16 leak_on=0
+.include $ROOT/spice/elaramp.sp
+.include $ROOT/bench/fixture.sp
+.include $ROOT/tests/cases/ramp_stimulus.sp
+.options method=gear reltol=1e-4
+
+.control
+save v(out)
+tran 5n 116.75u
+wrdata ramp_out.txt v(out)
+.endc
+.end

@@ -1,0 +1,75 @@
+"""Runs whole-circuit decks for the command benches under signoff's header."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from elaramp.stimulus import pin_sources  # noqa: E402
+from elaramp.waveform import read_table  # noqa: E402
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # the macro names the co-simulated logic by the project's root
+    macro = (ROOT / "spice" / "elaramp.sp").read_text().replace("$ROOT", str(ROOT))
+    (folder / "elaramp.sp").write_text(macro)
+    return folder
+
+
+def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=None):
+    """Runs the macro in its bench fixture through a code sequence.
+
+    vdd and temp, when given, replace the corner's own. Returns the time axis
+    and one array for each saved vector.
+    """
+    folder = run_folder()
+    data = f"{name}.txt"
+    lines = [
+        f"elaramp {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+    ]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [
+        f".param trim_code={trim_code} leak_on={leak_on}",
+        f".include {folder / 'elaramp.sp'}",
+        f".include {ROOT / 'bench' / 'fixture.sp'}",
+        *pin_sources(sequence),
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "save " + " ".join(saves),
+        f"tran 5n {stop:.6g}",
+        f"wrdata {data} " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = folder / f"{name}.log"
+    (folder / data).unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    errors = [line for line in log.read_text(errors="replace").splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {deck}: {errors[:1]}, see {log}")
+    if not (folder / data).exists():
+        raise SimulationError(f"ngspice wrote no waveform for {deck}, see {log}")
+    return read_table(folder / data, len(saves))

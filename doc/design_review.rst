@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan, and a second reading of the plan added cases C1
+to C4. Each case below is a failure that was worked through by hand. The last
+column names the bench, row or test that covers it; where the covering part is
+not built yet, it is on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Levels judged at the edge that ends a step land 0.42 k codes short,
+       13 LSB for bit 5, against a 1 LSB row.
+     - fatal
+     - Every step is followed by four idle clocks and judged at the last idle
+       edge against the ideal accumulated code with one fitted gain. The loop
+       is not made faster, because no row judges edges and it would cost
+       2.8 µW.
+     - ``ramp`` bench (rows ramp_typical and ramp); tests
+       ``test_first_order_hold_through_loop_reads_under_005_lsb``,
+       ``test_bit3_at_half_size_reads_at_least_3_lsb`` and
+       ``test_levels_judged_at_the_step_edge_fail``.
+   * - R2
+     - Trim slopes read edge to edge are 18% low at typical, beyond the bank.
+     - serious
+     - Each 4-clock phase is followed by four idle clocks and its slope is the
+       settled change over 64 codes.
+     - ``trim`` bench (slope_error); test
+       ``test_lagged_ramp_slope_is_read_within_01_percent``.
+   * - R3
+     - A reset at code 255 returns the accumulator to 128 but leaves 140 mV
+       on the capacitor, and with the leak off nothing sets the operating
+       point.
+     - serious
+     - The logic raises ``clear`` during reset, which closes a switch across
+       the capacitor bank. Every bench starts in reset.
+     - ``ramp`` bench, whose last level is judged after a reset at 255.
+   * - R4
+     - A one-pole model of the loop errs by 2.6 dB to 6.6 dB at the first
+       image.
+     - fatal
+     - The model is to take the measured transfer from the array current to
+       the output, switching charge and edge delay from block runs (see C1).
+     - Not built: model_agreement and sndr rows are pending.
+   * - R5
+     - vcm carrying dump and trim currents through its source resistance
+       spends the image budget; iref's source resistance moves the unit
+       current with supply.
+     - serious
+     - Idle trim capacitors are switched to ``out``, ``vdump`` has its own
+       source, ``vcm`` carries no current. Every bench feeds vcm through
+       10 kΩ, vdump through 1 kΩ and iref with 1 GΩ (see C4).
+     - ``tone`` bench at every corner; ``trim`` bench slope rows.
+   * - R6
+     - An asynchronous reset released inside the recovery window splits the
+       registers and loses 63 codes.
+     - serious
+     - Two-flop reset synchroniser with asynchronous assert.
+     - Not built: the logic bench (release at eight clock phases) and the
+       flow's recovery and removal slack are pending.
+   * - R7
+     - 2% units put a three-sigma slope error at 1.84%.
+     - serious
+     - Units sized for 1% (N 1 µm by 70 µm, P 2.5 µm by 14 µm), the P chain's
+       mirror and diode for 0.15%. The 1.14% trim step at code 0 has no fix
+       and is carried by the budget.
+     - ``make trim-mismatch`` (10 samples at tt); not run yet, listed as
+       pending.
+   * - R8
+     - A stopped clock holds the last step's current and rails the output.
+     - minor
+     - Operating rules in the README (see C2 for the number of edges).
+     - Not built: the power-up run with rst_n low and no clock is pending.
+   * - R9
+     - The power table omitted the logic and double-counted the array.
+     - minor
+     - Table restated.
+     - ``tone`` bench power_uw at tt; the logic's share is pending.
+   * - C1
+     - Above the loop crossing the step current flows through the integrating
+       capacitor into the op-amp's output, so the response relative to ideal
+       is (1 + x)/(1 - x + jf/fu), not 1/(1 - x + jf/fu). The first image is
+       near the ideal first-order hold's -59.6 dBc, not -72 dBc.
+     - serious
+     - Held. The op-amp's transfer from current into ``sum`` to ``out`` reads
+       +0.96 dB against the ideal integrator at 968.75 kHz (typical), +1.20 dB
+       (slow), +0.51 dB (fast). The image budget is restated near -58.6 dBc,
+       which keeps the -50 dBc row and leaves about 2.6 dB on the -56 dBc
+       stretch. The model must fit this numerator.
+     - ``tone`` bench image_dbc at every corner; model_agreement pending.
+   * - C2
+     - Holding the code one clock before stopping the clock can leave a 63
+       code step registered after a large jump, so the array sinks 693 nA
+       with the clock stopped.
+     - minor
+     - Held. The rule is now that the code stays constant for at least six
+       rising edges before ``clk`` stops.
+     - Not built: the logic bench case of a 255-code jump followed by a
+       stopped clock is pending.
+   * - C3
+     - A 100 ns reset keeps ``clear`` high for only 1.1 µs to 2.1 µs, which
+       leaves 16 to 42 codes on the capacitor at the slow corner with the
+       leak off.
+     - serious
+     - Held and fixed. After the synchronised release the logic keeps
+       ``clear`` high and the step words at zero for eight more clocks.
+     - ``ramp`` bench, whose reset at 255 is a 100 ns pulse.
+   * - C4
+     - With iref's source at 100 MΩ, moving from 1.2 V to 1.32 V after trim
+       shifts every unit current by 0.24%, beyond the 0.15% drift budget.
+     - serious
+     - Held. iref's source must be at least 1 GΩ, which leaves 0.024%.
+     - ``trim`` bench slope rows, fed from 1 GΩ.

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that
+was kept. Figures are from schematic simulations of the block named.
+
+Op-amp supply current
+---------------------
+
+The first op-amp drew 4.0 µA instead of 3.5 µA. The kit's low-voltage NMOS
+keeps a low output resistance (gm/gds of 40 to 80 at 1 µm to 16 µm length), so
+the tail and the second-stage sink, at higher drain voltage than the ibias
+diode, ran 10% to 15% high. The mirror devices were lengthened to 12 µm and the
+diode made 8% wider than the unit.
+
+Op-amp DC gain
+--------------
+
+The first op-amp reached 63 dB of DC gain for the same reason. The input pair
+was lengthened to 6 µm, the sink to 12 µm, and the PMOS load moved into weak
+inversion, which gives 70.7 dB to 71.6 dB over the corners.
+
+Gate leakage of the input pair
+------------------------------
+
+A 60 µm wide input pair leaked 17 pA into ``sum`` at the fast corner, which the
+integrator turns into drift when the leak is off. The pair was narrowed to
+20 µm (2.7 pA), which also raised the phase margin.
+
+Gate leakage of the trim switches
+---------------------------------
+
+The first trim switches (PMOS 1 µm to 2 µm wide) put up to 208 fF on ``sum``,
+and thin-oxide gate tunnelling drew -36 pA at typical and up to 80 pA at the
+fast corner from ``sum``. An on PMOS draws current from the node and an off one
+pushes it in. The switches were cut to NMOS 0.3 µm and PMOS 0.5 µm, which
+balances the two near the trimmed codes. The trim zero moved from 34 MHz to
+21 MHz at the slow corner, far above the loop.
+
+Leak resistor value
+-------------------
+
+The rhigh leak sized by hand at 1360 Ω/sq came out at 5.26 MΩ, because the
+kit model adds the bends and a width bias. The length was fitted in simulation
+to 73.39 µm per leg, which gives 4.800 MΩ at typical.
+
+Gate leakage on vbp
+-------------------
+
+A moderate-inversion P unit of 0.7 µm by 30 µm lost 0.07% (typical) to 0.14%
+(fast) of its current through its gate. All P gates hang on ``vbp``, so the
+leakage loaded the vbp diode and pulled the P units low by up to about 0.35%,
+beyond the 0.25% systematic P to N budget. The P unit became 2.5 µm by 14 µm,
+the op-amp's bias mirror got a short gate, and the P chain carries 44 units.
+
+Width mismatch of copied devices
+--------------------------------
+
+The kit draws its width error once per instance and does not divide it by
+``m``, so bias mirrors built as ``m`` copies could not reach 0.15% matching.
+Every matched bias device is one wide instance with ``ng`` fingers.
+
+P to N drift with supply
+------------------------
+
+With 5 µm cascodes the P chain's extra mirror sat 4.5 mV above the units at its
+drain, because its cascode drain follows ``vbp``, and the P to N ratio drifted
+0.38%/V with supply. Cascodes of 20 µm (N) and 15 µm (P) cut the drift to
+0.28%/V.
+
+Zero-current state in the bias
+------------------------------
+
+A vbnc branch fed from ``vbp`` formed a loop with the P chain that could rest
+at zero current and would have needed a start-up circuit. ``vbnc`` is now
+taken from the cascode of the iref stack, so every branch hangs on iref.
+
+P pulse length
+--------------
+
+With the P cell's sum switch driven by the first inverter, a 1 µs pulse of bit
+5 delivered 0.93 fC too much. An input inverter now puts the sum switch last in
+the chain on both sides, and the net error is -0.37 fC.
+
+Bit order of the co-simulated logic
+-----------------------------------
+
+In the first co-simulation the differentiator's outputs stayed unknown and
+the clock never reached its register. ngspice's d_cosim maps the first node
+of each vector to its most significant bit, while the list was written least
+significant first. The macro now lists the nodes most significant first.

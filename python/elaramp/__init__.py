@@ -1,0 +1,1 @@
+"""Measurement and production trim for the elaramp first-order-hold DAC."""

@@ -1,0 +1,49 @@
+"""Tone and first image from a coherent record of the output."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+
+@dataclass
+class ToneImage:
+    tone: float        # amplitude in volts
+    image: float       # amplitude of the first image (fclk - fout) in volts
+    image_dbc: float
+
+
+def amplitudes(samples):
+    """One-sided amplitude of each bin of a coherent record, no window."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise MeasurementError("record is too short")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("record holds NaN or infinite values")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / samples.size
+    return spectrum
+
+
+def tone_and_image(samples, tone_periods, clock_periods):
+    """Tone at bin tone_periods, first image at bin clock_periods - tone_periods."""
+    if not 0 < tone_periods < clock_periods / 2:
+        raise MeasurementError("the tone must lie between DC and half the clock")
+    image_bin = clock_periods - tone_periods
+    spectrum = amplitudes(samples)
+    if image_bin >= spectrum.size:
+        raise MeasurementError("record is sampled too slowly to hold the first image")
+    tone = spectrum[tone_periods]
+    if tone <= 0:
+        raise MeasurementError("no tone in the record")
+    image = spectrum[image_bin]
+    return ToneImage(float(tone), float(image), float(20 * np.log10(max(image, 1e-30) / tone)))
+
+
+def resample(time, volts, start, stop, count):
+    """Uniform samples on [start, stop), count of them, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("record does not cover the requested window")
+    grid = start + (stop - start) * np.arange(count) / count
+    return np.interp(grid, time, np.asarray(volts, dtype=float))

@@ -1,0 +1,19 @@
+`timescale 1ns / 1ps
+
+// ngspice d_cosim maps one input and one output vector bit by bit
+module elaramp_diff_cosim (
+  input  logic [9:0]  pins_in,
+  output logic [13:0] pins_out
+);
+
+  elaramp_diff diff (
+    .clk   (pins_in[0]),
+    .rst_n (pins_in[1]),
+    .code  (pins_in[9:2]),
+    .n_on  (pins_out[5:0]),
+    .p_on  (pins_out[11:6]),
+    .ovf   (pins_out[12]),
+    .clear (pins_out[13])
+  );
+
+endmodule
