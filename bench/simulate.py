@@ -19,13 +19,18 @@ class SimulationError(RuntimeError):
 
 
 def run_folder():
+    """The run's folder, with ngspice's start-up file and the project's decks.
+
+    The macro and the fixture name files by the project's root, which signoff
+    fills in for plain decks only, so the copies here carry it written out.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    # the macro names the co-simulated logic by the project's root
-    macro = (ROOT / "spice" / "elaramp.sp").read_text().replace("$ROOT", str(ROOT))
-    (folder / "elaramp.sp").write_text(macro)
+    for source in ("spice/elaramp.sp", "bench/fixture.sp"):
+        text = (ROOT / source).read_text().replace("$ROOT", str(ROOT))
+        (folder / Path(source).name).write_text(text)
     return folder
 
 
@@ -49,7 +54,7 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
     lines += [
         f".param trim_code={trim_code} leak_on={leak_on}",
         f".include {folder / 'elaramp.sp'}",
-        f".include {ROOT / 'bench' / 'fixture.sp'}",
+        f".include {folder / 'fixture.sp'}",
         *pin_sources(sequence),
         ".options method=gear reltol=1e-4",
         ".control",

@@ -90,11 +90,14 @@ not built yet, it is on the pending list (``signoff/pending``).
        is (1 + x)/(1 - x + jf/fu), not 1/(1 - x + jf/fu). The first image is
        near the ideal first-order hold's -59.6 dBc, not -72 dBc.
      - serious
-     - Held. The op-amp's transfer from current into ``sum`` to ``out`` reads
-       +0.96 dB against the ideal integrator at 968.75 kHz (typical), +1.20 dB
-       (slow), +0.51 dB (fast). The image budget is restated near -58.6 dBc,
-       which keeps the -50 dBc row and leaves about 2.6 dB on the -56 dBc
-       stretch. The model must fit this numerator.
+     - Held. The tone bench on the schematic reads -58.5 dBc at tt, -58.3 dBc
+       at slow and -58.8 dBc at fast, so the image budget is restated near
+       -58.5 dBc. That keeps the -50 dBc row and leaves about 2.3 dB on the
+       -56 dBc stretch. The op-amp bandwidth stays: with the loop crossing
+       near 345 kHz and the second pole near 1 MHz, a faster loop could gain
+       at most the 1.1 dB between this figure and the ideal first-order hold
+       (-59.6 dBc), for more supply current. The model must fit the
+       numerator.
      - ``tone`` bench image_dbc at every corner; model_agreement pending.
    * - C2
      - Holding the code one clock before stopping the clock can leave a 63

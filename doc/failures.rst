@@ -89,3 +89,15 @@ In the first co-simulation the differentiator's outputs stayed unknown and
 the clock never reached its register. ngspice's d_cosim maps the first node
 of each vector to its most significant bit, while the list was written least
 significant first. The macro now lists the nodes most significant first.
+
+Operating point with the leak off
+---------------------------------
+
+The first ramp run at the slow corner read 8.1 LSB. Its operating point had
+failed and ngspice had fallen back to a transient operating point, which left
+``vbp`` still moving 35 µs into the run, so the P cells delivered the wrong
+current. d_cosim's outputs read zero until the logic first runs, so at the
+operating point ``clear`` was low, and with the leak off nothing held ``out``
+and ``sum``. The wrapper now passes ``clear`` inverted through an XSPICE
+inverter, so the operating point sees the reset state with the clear switch
+closed, and unknown logic outputs read as the reset state too.

@@ -16,10 +16,16 @@ Cin_code7 code7 vss 5f
 Alogic_in [code7 code6 code5 code4 code3 code2 code1 code0 rst_n clk] [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d clk_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 * d_cosim takes each vector most significant bit first
-Adiff [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d clk_d] [clear_d ovf_d p_on5_d p_on4_d p_on3_d p_on2_d p_on1_d p_on0_d n_on5_d n_on4_d n_on3_d n_on2_d n_on1_d n_on0_d] diff_logic
+Adiff [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d clk_d] [clear_n_d ovf_d p_on5_d p_on4_d p_on3_d p_on2_d p_on1_d p_on0_d n_on5_d n_on4_d n_on3_d n_on2_d n_on1_d n_on0_d] diff_logic
 .model diff_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/elaramp_diff.vvp"])
-Alogic_out [clear_d ovf_d p_on5_d p_on4_d p_on3_d p_on2_d p_on1_d p_on0_d n_on5_d n_on4_d n_on3_d n_on2_d n_on1_d n_on0_d] [clear_a ovf_a p_on5_a p_on4_a p_on3_a p_on2_a p_on1_a p_on0_a n_on5_a n_on4_a n_on3_a n_on2_a n_on1_a n_on0_a] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+* the wrapper gives clear inverted so that the operating point, taken before the
+* logic runs, sees the reset state; unknown outputs also read as the reset state
+Aclear_inv clear_n_d clear_d clear_inv
+.model clear_inv d_inverter(rise_delay=100p fall_delay=100p)
+Aclear_out [clear_d] [clear_a] clear_out
+.model clear_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)
+Alogic_out [ovf_d p_on5_d p_on4_d p_on3_d p_on2_d p_on1_d p_on0_d n_on5_d n_on4_d n_on3_d n_on2_d n_on1_d n_on0_d] [ovf_a p_on5_a p_on4_a p_on3_a p_on2_a p_on1_a p_on0_a n_on5_a n_on4_a n_on3_a n_on2_a n_on1_a n_on0_a] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 
 * logic output cells
 Xout_clear clear clear_a vddd vss sg13g2_buf_1
