@@ -101,3 +101,19 @@ operating point ``clear`` was low, and with the leak off nothing held ``out``
 and ``sum``. The wrapper now passes ``clear`` inverted through an XSPICE
 inverter, so the operating point sees the reset state with the clear switch
 closed, and unknown logic outputs read as the reset state too.
+
+Leakage of the trim switches
+----------------------------
+
+With the leak off, current into ``sum`` integrates on the capacitor. The
+idle trim units' PMOS switches pushed 41 pA into ``sum`` at the fast corner
+(code 0), 24 pA of it gate overlap tunnelling and 18 pA junction leakage of
+the p+ diffusions in a well at vdda. Re-sizing gates at the rails could not
+balance them, because the pushing stress follows the supply while the drawing
+stress stays at 0.6 V. The sum-side switches became minimum-width PMOS in a
+well held at half supply by a diode stack, the idle path to ``out`` an NMOS,
+and an overlap dummy and a static NMOS canceller take up what remains. The
+net current stays within -1.3 pA to +1.1 pA over every trim code and the three
+corners. A first cut with a PMOS from the top plate to ``out`` leaked 98 pA
+at the fast process, 1.08 V and 70 C, where its gate sat only 0.34 V above
+``out`` with forward body bias.
