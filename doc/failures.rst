@@ -117,3 +117,30 @@ net current stays within -1.3 pA to +1.1 pA over every trim code and the three
 corners. A first cut with a PMOS from the top plate to ``out`` leaked 98 pA
 at the fast process, 1.08 V and 70 C, where its gate sat only 0.34 V above
 ``out`` with forward body bias.
+
+Charge on the cascode node
+--------------------------
+
+The first array's ramp read 0.8 LSB at typical and 1.7 LSB at the fast
+corner, worst after the full-scale jumps. The cause was not driver timing
+(the turn-on and turn-off delays differed by 5 ps) but charge on each cell's
+cascode node. The steering switches ran in triode, so the node followed
+``sum``, which sits 30 mV to 36 mV away from vcm at the end of a 63-code step.
+When the cell turned off, that node charge (53 fF on the N side, 70 fF on the
+P side for bit 5) went to ``vdump``, an error that grows with the square of the
+step and that one fitted gain cannot absorb. The make-before-break overlap
+made it worse, because two triode switches briefly joined ``sum`` to
+``vdump``. The switches now turn on only to a level one gate-source drop above
+(N) or below (P) the cascode node's working point, so they stay saturated and
+the node no longer follows ``sum``. The levels come from diodes against
+``vdump`` with MIM decoupling, and symmetric drivers move the second switch
+three gate delays after the first at both edges. The in-loop error of a
+63-code pulse fell from -0.46 LSB to -0.07 LSB at typical.
+
+Bistable switch driver
+----------------------
+
+A latch per cell as the make-before-break driver made the operating point
+fail at the slow corner, because its loop of an even number of inversions
+had two states while the supply was stepped. Combinational drivers replaced
+it, and one driver copy serves eight units.
