@@ -90,11 +90,13 @@ not built yet, it is on the pending list (``signoff/pending``).
        is (1 + x)/(1 - x + jf/fu), not 1/(1 - x + jf/fu). The first image is
        near the ideal first-order hold's -59.6 dBc, not -72 dBc.
      - serious
-     - Held. The tone bench on the schematic reads -58.5 dBc at tt, -58.3 dBc
-       at slow and -58.8 dBc at fast, so the image budget is restated near
-       -58.5 dBc. That keeps the -50 dBc row and leaves about 2.3 dB on the
+     - Held. The tone bench on the schematic reads -58.6 dBc at tt, -58.4 dBc
+       at slow and -59.0 dBc at fast, so the image budget is restated near
+       -58.5 dBc. That keeps the -50 dBc row and leaves about 2.4 dB on the
        -56 dBc stretch. The op-amp bandwidth stays: with the loop crossing
-       near 345 kHz and the second pole near 1 MHz, a faster loop could gain
+       near 340 kHz (stab bench) and the op-amp's second pole between
+       0.8 MHz and 1.3 MHz (an open-loop run of the block during design, not
+       kept as a bench), a faster loop could gain
        at most the 1.1 dB between this figure and the ideal first-order hold
        (-59.6 dBc), for more supply current. The model must fit the
        numerator.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that
-was kept. Figures are from schematic simulations of the block named.
+was kept. Figures are from schematic simulations, in block decks used during
+design and not kept in the project, unless a project bench is named.
 
 Op-amp supply current
 ---------------------
@@ -93,7 +94,7 @@ significant first. The macro now lists the nodes most significant first.
 Operating point with the leak off
 ---------------------------------
 
-The first ramp run at the slow corner read 8.1 LSB. Its operating point had
+The first ramp bench run at the slow corner read 8.1 LSB. Its operating point had
 failed and ngspice had fallen back to a transient operating point, which left
 ``vbp`` still moving 35 µs into the run, so the P cells delivered the wrong
 current. d_cosim's outputs read zero until the logic first runs, so at the
@@ -121,8 +122,8 @@ at the fast process, 1.08 V and 70 C, where its gate sat only 0.34 V above
 Charge on the cascode node
 --------------------------
 
-The first array's ramp read 0.8 LSB at typical and 1.7 LSB at the fast
-corner, worst after the full-scale jumps. The cause was not driver timing
+The first array's ramp bench read 0.8 LSB at typical and 1.7 LSB at the
+fast corner, worst after the full-scale jumps. The cause was not driver timing
 (the turn-on and turn-off delays differed by 5 ps) but charge on each cell's
 cascode node. The steering switches ran in triode, so the node followed
 ``sum``, which sits 30 mV to 36 mV away from vcm at the end of a 63-code step.

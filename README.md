@@ -24,7 +24,29 @@ filter is needed, and the macro draws about 7 µW without its logic.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, with every analog block as
+transistors and the differentiator co-simulated from its RTL, in the whole
+sign-off run (`signoff run signoff/elaramp.toml`) of this revision. None is
+from the model or an extracted layout yet. Slope error is the worse of the two
+signs over the four supply and temperature extremes of each corner.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Ramp error, settled levels (LSB) | at most 1.0 | 0.34 | 0.26 | 0.79 | ramp |
+| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.6 | -58.4 | -59.0 | tone |
+| Slope error after trim (%) | at most 1.5 | 0.55 | 0.31 | 0.35 | trim |
+| Slope error before trim (%) | printed | 0.55 | 9.6 | 10.5 | trim |
+| Trim code chosen | | 16 | 6 | 27 | trim |
+| Damped-integration corner (kHz) | 2 to 6 | 3.30 | 2.49 | 4.89 | trim |
+| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.1 | 75.0 | 66.8 | stab |
+| Loop crossing, code 0 (kHz) | | 342 | 336 | 345 | stab |
+| Power during the tone (µW) | at most 25, stretch 12 | 7.0 | | | tone |
+
+The power counts both supply pins, iref times vdd and the power exchanged
+with vcm and vdump, but not yet the logic's own share, which is to come from
+OpenSTA on the synthesised netlist. The SNDR on the model, the model's
+agreement with the transistors, the logic bench and the flow are not built
+yet and are on the pending list.
 
 ## Running it
 
