@@ -3,6 +3,7 @@ elaramp stab: integrator loop gain by Tian's method at the op-amp output, leak o
 .param trim_code=0 leak_on=1 inject=0
 
 .include $ROOT/bench/sources.sp
+.include $ROOT/spice/elaramp_array.sp
 
 * array idle and clear open, through kit buffers
 Vlow low 0 0

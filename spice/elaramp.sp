@@ -1,3 +1,5 @@
+.include $ROOT/spice/elaramp_array.sp
+
 .subckt elaramp vdda vddd vss clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 trim4 leak_en iref vcm vdump out ovf
 
 * logic input pins, input capacitance estimate
