@@ -8,7 +8,7 @@ elaramp ramp: settled levels after each step, leak off, from reset
 
 .control
 save v(out)
-tran 5n 116.75u
+tran 20n 116.75u
 wrdata ramp_out.txt v(out)
 .endc
 .end
