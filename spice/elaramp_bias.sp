@@ -1,4 +1,4 @@
-.subckt elaramp_bias vdda vss iref vbn vbnc vbp vbpc ibias
+.subckt elaramp_bias vdda vss iref vbn vbnc vbp vbpc ibias clear
 
 * reference stack
 * iref (0.5 uA) sets vbn across 45.45 n units for 11.0 nA each, and vbnc across 45.45 n cascodes,
@@ -8,12 +8,24 @@ XMrefc iref iref vbn vss sg13_lv_nmos w=45.45u l=20u ng=45 as=15.45p ad=15.45p p
 * keeps pad noise on iref off the cascode gate line
 XRnc iref vbnc vss rppd w=0.5u l=40u b=0
 
-* p chain: 44 n units into 44 p units
-* 44 units each side keep this extra mirror and the vbp diode at 0.15% (one sigma)
-XMmir mirror vbn vss vss sg13_lv_nmos w=44u l=70u ng=44 as=14.96p ad=14.96p ps=117.9u pd=117.9u
-XMmirc vbp vbnc mirror vss sg13_lv_nmos w=44u l=20u ng=44 as=14.96p ad=14.96p ps=117.9u pd=117.9u
-XPdio diode vbp vdda vdda sg13_lv_pmos w=110u l=14u ng=44 as=37.4p ad=37.4p ps=249.9u pd=249.9u
-XPdioc vbp vbpc diode vdda sg13_lv_pmos w=110u l=15u ng=44 as=37.4p ad=37.4p ps=249.9u pd=249.9u
+* p chain: 176 n units into 176 p units
+* 176 units each side keep this extra mirror and the vbp diode near 0.07% (one sigma)
+XMmir mirror vbn vss vss sg13_lv_nmos w=176u l=70u ng=176 as=59.84p ad=59.84p ps=471.7u pd=471.7u
+XMmirc mirror_cascode vbnc mirror vss sg13_lv_nmos w=176u l=20u ng=176 as=59.84p ad=59.84p ps=471.7u pd=471.7u
+* second cascode, because a drain at vbp pulled the mirror 0.06% to 0.08% over the supply range
+* and left it above the n units' vds. It is short and its matching does not matter. A unit-sized
+* gate held its line and the mirror's drain moving for tens of microseconds after clear.
+XMmirc2 vbp vbnc2 mirror_cascode vss sg13_lv_nmos w=22u l=2u ng=4 as=7.48p ad=7.48p ps=46.72u pd=46.72u
+XPdio diode vbp vdda vdda sg13_lv_pmos w=440u l=14u ng=176 as=149.6p ad=149.6p ps=999.7u pd=999.7u
+XPdioc vbp vbpc diode vdda sg13_lv_pmos w=440u l=15u ng=176 as=149.6p ad=149.6p ps=999.7u pd=999.7u
+
+* second cascode gate, about 90 nA
+* one cascode drop over a p diode to ground puts the first cascode's drain near the n nodes.
+* The branch hangs on vbpc rather than vbp, to avoid a zero-current state with the p chain.
+XPlev vbnc2 vbpc vdda vdda sg13_lv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlev vbnc2 vbnc2 level vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* own well
+XPlevd level vss vss level sg13_lv_pmos w=4u l=30u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
 
 * p cascode bias
 * two n units sink 22 nA through a two-unit p cascode replica over a long device, which holds the p unit vsd near 0.11 V
@@ -27,9 +39,38 @@ XPpcr top vbpc vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.6
 XPib ibsrc vbp vdda vdda sg13_lv_pmos w=34.2u l=4u ng=12 as=11.63p ad=11.63p ps=76.56u pd=76.56u
 XPibc ibias vbpc ibsrc vdda sg13_lv_pmos w=34.2u l=2u ng=12 as=11.63p ad=11.63p ps=76.56u pd=76.56u
 
+* start-up, while clear is high
+XMsuinv clear_n clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPsuinv clear_n clear vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* vbn feed
+* the sense trips a few mV under the vbn level at every corner, so the feed is off once the bias runs
+XPsuload start_load vss vdda vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPsugate start clear_n start_load vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsusense start vbn vss vss sg13_lv_nmos w=3.5u l=10u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMsuoff start clear_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsufeed vdda start vbn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* second cascode gate pull-up
+* its own branch is too weak to charge the mirror's cascode gates in time, and a starved mirror
+* couples its drain's rise into vbn and vbnc. About 0.3 uA, because the line overshoots its level
+* while clear is high, and its fall afterwards draws charge from vbp through the mirror's cascode
+XPsulev vbnc2 clear_n vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* vbpc clamp
+* the supply ramp lifts vbpc above its level, from where the 22 nA branch needs about a millisecond,
+* so a six-times replica of the p cascode branch against a long load holds it just under its level
+XPclr clamp_top vbpc vdda vdda sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPclc clamp vbpc clamp_top vdda sg13_lv_pmos w=30u l=15u ng=12 as=10.2p ad=10.2p ps=68.16u pd=68.16u
+XMclload clamp clear vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the pull-down has its own clear switch, because the load's gate edge kicks the clamp node low
+XPclpull vbpc clamp pull vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMclsw pull clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * wire load estimates
 Cvbn vbn vss 20f
 Cvbnc vbnc vss 20f
+Cvbnc2 vbnc2 vss 20f
 Cvbp vbp vdda 20f
 Cvbpc vbpc vdda 20f
 Cibias ibias vss 20f
