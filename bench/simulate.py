@@ -13,16 +13,26 @@ from elaramp.waveform import read_table  # noqa: E402
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
+# supplies and the reference current, which a ramped start takes from zero
+RAMPED = {
+    "Vdda vdda 0 {vdd}": "Vdda vdda 0 pwl(0 0 {ramp} {{vdd}})",
+    "Vddd vddd 0 {vdd}": "Vddd vddd 0 pwl(0 0 {ramp} {{vdd}})",
+    "Vref_supply ref_supply 0 {vdd}": "Vref_supply ref_supply 0 pwl(0 0 {ramp} {{vdd}})",
+    "Iref ref_supply iref 0.5u": "Iref ref_supply iref pwl(0 0 {ramp} 0.5u)",
+}
+
 
 class SimulationError(RuntimeError):
     pass
 
 
-def run_folder():
+def run_folder(supply_ramp=None):
     """The run's folder, with ngspice's start-up file and the project's decks.
 
     The macro and the fixture name files by the project's root, which signoff
     fills in for plain decks only, so the copies here carry it written out.
+    With supply_ramp, the fixture's supplies and reference current rise from
+    zero over that many seconds.
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -31,16 +41,36 @@ def run_folder():
     for source in ("spice/elaramp.sp", "bench/fixture.sp"):
         text = (ROOT / source).read_text().replace("$ROOT", str(ROOT))
         (folder / Path(source).name).write_text(text)
+    if supply_ramp is not None:
+        ramped_sources(folder, supply_ramp)
     return folder
 
 
-def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=None):
+def ramped_sources(folder, ramp):
+    """A copy of the bench sources with ramped supplies, included by the fixture's copy."""
+    text = (ROOT / "bench/sources.sp").read_text()
+    for line, ramped in RAMPED.items():
+        if text.count(line) != 1:
+            raise SimulationError(f"bench/sources.sp has no single line '{line}' to ramp")
+        text = text.replace(line, ramped.format(ramp=f"{ramp:.6g}"))
+    (folder / "sources.sp").write_text(text)
+    fixture = folder / "fixture.sp"
+    included = f".include {ROOT / 'bench/sources.sp'}"
+    if included not in fixture.read_text():
+        raise SimulationError("the fixture does not include bench/sources.sp")
+    fixture.write_text(fixture.read_text().replace(included, f".include {folder / 'sources.sp'}"))
+
+
+def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=None, supply_ramp=None,
+             step=5e-9):
     """Runs the macro in its bench fixture through a code sequence.
 
-    vdd and temp, when given, replace the corner's own. Returns the time axis
-    and one array for each saved vector.
+    vdd and temp, when given, replace the corner's own, and supply_ramp starts
+    the supplies from zero. step is the transient's print step, which also
+    caps its time step. Returns the time axis and one array for each saved
+    vector.
     """
-    folder = run_folder()
+    folder = run_folder(supply_ramp)
     data = f"{name}.txt"
     lines = [
         f"elaramp {name}",
@@ -59,7 +89,7 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
         ".options method=gear reltol=1e-4",
         ".control",
         "save " + " ".join(saves),
-        f"tran 5n {stop:.6g}",
+        f"tran {step:.6g} {stop:.6g}",
         f"wrdata {data} " + " ".join(saves),
         ".endc",
         ".end",

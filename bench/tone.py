@@ -6,6 +6,7 @@ import sys
 from simulate import simulate
 
 from elaramp.sequence import tone_sequence
+from elaramp.settling import period_drift
 from elaramp.spectrum import resample, tone_and_image
 from elaramp.stimulus import stop_time
 from elaramp.waveform import edge_time, window_mean
@@ -16,7 +17,8 @@ VCM = 0.6
 VDUMP = 0.6
 
 sequence = tone_sequence(period_clocks=PERIOD_CLOCKS)
-(first, _), (last, _) = sequence.points
+first_point, last_point = sequence.points
+first, last = first_point[0], last_point[0]
 start, stop = edge_time(first), edge_time(last)
 record_clocks = last - first
 
@@ -28,6 +30,7 @@ out, vdda = values[0], values[1]
 
 samples = resample(time, out, start, stop, record_clocks * POINTS_PER_CLOCK)
 result = tone_and_image(samples, record_clocks // PERIOD_CLOCKS, record_clocks)
+drift = period_drift(time, out, first_point, last_point, PERIOD_CLOCKS)
 
 vdd = window_mean(time, vdda, start, stop)
 supply_power = sum(-vdd * window_mean(time, current, start, stop) for current in values[2:5])
@@ -40,4 +43,5 @@ print(f"tone_mv = {result.tone * 1e3:.3f}")
 print(f"exchange_uw = {exchange_power * 1e6:.4f}")
 print(f"image_dbc = {result.image_dbc:.2f}")
 print(f"power_uw = {(supply_power + exchange_power) * 1e6:.3f}")
+print(f"settle_lsb = {drift:.4f}")
 sys.stdout.flush()

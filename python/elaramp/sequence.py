@@ -102,20 +102,28 @@ def trim_sequence(power_up_clocks=3, step=16, phase_clocks=4):
     return Sequence(codes, releases, points)
 
 
-def tone_sequence(settle_clocks=240, record_clocks=128, period_clocks=32, dbfs=-1.0,
+def tone_sequence(ramp_clocks=64, record_clocks=32, period_clocks=32, dbfs=-1.0, start_phase=5.5,
                   power_up_clocks=3):
     """A coherent tone at fclk/period_clocks after power-up and clear.
 
-    The points are the first and last edges of the record.
+    The amplitude rises as a raised cosine over ramp_clocks, and start_phase
+    (in clocks) starts the tone where the rise moves the output's mean least,
+    so the leak has settled by the record. The points are the first and last
+    edges of the record, with the ideal accumulated code before each.
     """
     amplitude = MID_CODE * 10 ** (dbfs / 20)
     codes = [MID_CODE] * (power_up_clocks + CLEAR_CLOCKS)
     first = len(codes)
-    for clock in range(settle_clocks + record_clocks):
-        phase = 2 * math.pi * (clock + 0.5) / period_clocks
-        codes.append(int(round(MID_CODE + amplitude * math.sin(phase))))
-    start = first + settle_clocks
-    return Sequence(codes, {power_up_clocks}, [(start, None), (start + record_clocks, None)])
+    for clock in range(ramp_clocks + record_clocks):
+        envelope = 1.0
+        if clock < ramp_clocks:
+            envelope = (1 - math.cos(math.pi * (clock + 0.5) / ramp_clocks)) / 2
+        phase = 2 * math.pi * (clock + start_phase) / period_clocks
+        codes.append(int(round(MID_CODE + envelope * amplitude * math.sin(phase))))
+    start = first + ramp_clocks
+    stop = start + record_clocks
+    _, accs = delivered_steps(codes, {power_up_clocks})
+    return Sequence(codes, {power_up_clocks}, [(start, accs[start - 1]), (stop, accs[stop - 1])])
 
 
 def leak_sequence(step=32, settle_clocks=8, decay_clocks=44, sample_every=4, power_up_clocks=3):
@@ -130,3 +138,20 @@ def leak_sequence(step=32, settle_clocks=8, decay_clocks=44, sample_every=4, pow
     points = [(baseline, MID_CODE)]
     points += [(edge, MID_CODE + step) for edge in range(baseline + 5, len(codes), sample_every)]
     return Sequence(codes, {power_up_clocks}, points)
+
+
+def power_up_sequence(release_clocks=12, steps=9, step_clocks=8):
+    """Mid-code through power-up and reset, then full steps up, down, down and up in turn.
+
+    rst_n rises half a clock before edge release_clocks, and each step is held
+    for step_clocks. The points are the settled level at mid-code after clear,
+    then after each step.
+    """
+    codes = [MID_CODE] * (release_clocks + CLEAR_CLOCKS)
+    releases = {release_clocks}
+    points = [(len(codes), MID_CODE)]
+    targets = [MID_CODE + STEP_LIMIT, MID_CODE, MID_CODE - STEP_LIMIT, MID_CODE]
+    for number in range(steps):
+        target = targets[number % len(targets)]
+        points.append((_settle(codes, releases, target, step_clocks - IDLE_CLOCKS + 1), target))
+    return Sequence(codes, releases, points)
