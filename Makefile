@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG = signoff/elaramp.toml
 
-.PHONY: all deps test tone signoff trim-mismatch clean
+.PHONY: all deps test tone signoff ramp-mismatch trim-mismatch crossings clean layout layout-png check-layout
 
-all: build/elaramp_diff.vvp
+all: build/elaramp_diff.vvp layout
 
 build/elaramp_diff.vvp: rtl/elaramp_diff.sv rtl/elaramp_diff_cosim.sv
 	mkdir -p build
@@ -13,20 +14,70 @@ build/elaramp_diff.vvp: rtl/elaramp_diff.sv rtl/elaramp_diff_cosim.sv
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-test: all deps
+test: all deps check-layout
 	$(PYTHON) bench/make_cases.py --check
 	cd python && $(PYTHON) -m pytest -q tests
 
 tone: all deps
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
+# every configuration in signoff/, each with its own verdict; the first failure stops it
 signoff: all deps
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build
 
-# ten fixed-seed mismatch samples of the trim bench at tt, recorded in doc/
+# records of the fixed-seed mismatch samples at tt, kept in doc/ with their misses
+# A target fails when a run leaves no figure.
+SAMPLES ?= 10
+
+ramp-mismatch: all deps
+	rm -rf build/ramp_mismatch && mkdir -p build/ramp_mismatch
+	for vdd in 1.2 1.32; do \
+	  $(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples $(SAMPLES) --at vdd=$$vdd -j 3 \
+	    --out build/ramp_mismatch/vdd_$$vdd > build/ramp_mismatch/vdd_$$vdd.log 2>&1; \
+	  echo "exit status $$?" >> build/ramp_mismatch/vdd_$$vdd.log; \
+	done
+	$(PYTHON) bench/records.py ramp --samples $(SAMPLES) build/ramp_mismatch/vdd_1.2 \
+	  build/ramp_mismatch/vdd_1.32 > doc/ramp_mismatch.txt; \
+	  status=$$?; cat doc/ramp_mismatch.txt; exit $$status
+
+# one trim at 1.2 V and 27 C a sample, then its slopes at the four extremes
 trim-mismatch: all deps
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 10 > doc/trim_mismatch.txt 2>&1; \
+	rm -rf build/trim_mismatch && mkdir -p build/trim_mismatch
+	ELARAMP_TRIM_EXTREMES=1 $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) \
+	  --at vdd=1.2 --at temp=27 -j 3 --out build/trim_mismatch/tt > build/trim_mismatch/tt.log 2>&1; \
+	  echo "exit status $$?" >> build/trim_mismatch/tt.log
+	$(PYTHON) bench/records.py trim --samples $(SAMPLES) build/trim_mismatch/tt > doc/trim_mismatch.txt; \
 	  status=$$?; cat doc/trim_mismatch.txt; exit $$status
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+# Every crossing names its supply and temperature, so the trim runs once.
+CROSSINGS ?= slow_cold fast_low_supply slow_hot_high_supply ss_passives_fast ff_passives_slow
+crossing_slow_cold = --corner slow --at vdd=1.08 --at temp=0
+crossing_fast_low_supply = --corner fast --at vdd=1.08 --at temp=70
+crossing_slow_hot_high_supply = --corner slow --at vdd=1.32 --at temp=70
+crossing_ss_passives_fast = --corner ss_passives_fast --at vdd=1.08 --at temp=0
+crossing_ff_passives_slow = --corner ff_passives_slow --at vdd=1.32 --at temp=70
+
+crossings: all deps
+	rm -rf build/crossings && mkdir -p build/crossings
+	$(foreach crossing,$(CROSSINGS),$(SIGNOFF) sim bench/crossings.toml stab ramp trim \
+	  $(crossing_$(crossing)) -j 3 --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/$(crossing).log;)
+	$(PYTHON) bench/records.py crossings $(addprefix build/crossings/,$(CROSSINGS)) > doc/crossings.rst; \
+	  status=$$?; cat doc/crossings.rst; exit $$status
+
+# the drawn core from the kit's PCells, and its picture in doc/ from the same script
+layout:
+	$(PYTHON_EXE) layout/elaramp_cells.py build/layout/elaramp_cells.gds
+
+# every bit's units centred on their array, which lvs cannot see
+check-layout:
+	$(PYTHON_EXE) layout/elaramp_cells.py build/layout/elaramp_cells.gds --check-centroids
+
+layout-png:
+	$(PYTHON_EXE) layout/elaramp_cells.py build/layout/elaramp_cells.gds --png doc/elaramp_cells.png

@@ -145,3 +145,24 @@ A latch per cell as the make-before-break driver made the operating point
 fail at the slow corner, because its loop of an even number of inversions
 had two states while the supply was stepped. Combinational drivers replaced
 it, and one driver copy serves eight units.
+
+Via spacing at the P dummy straps
+---------------------------------
+
+The first drawn core had three Via1 spacing errors (0.11 µm against 0.22 µm).
+The dummies in the same column of neighbouring P rows share one well-tie band,
+and their straps put their rail vias almost on top of each other. The strap
+vias were moved to 0.9 µm inside the lower band and 1.2 µm under the upper
+band's top, which leaves 0.31 µm between them.
+
+Swapped units are invisible to LVS
+----------------------------------
+
+Two units of different bits that change places in the drawn core leave every
+bit with its own unit count, so the extracted netlist equals the schematic
+and LVS still matches. Only the bits' centroids move, by 0.05 µm for bit 5
+and 0.1 µm for bit 4 with the units in columns +1 and +2 exchanged. The
+layout script now reports each bit's centroid against its array's centre,
+and ``make check-layout``, part of ``make test``, fails when one is off by
+more than 1 nm. A unit wired to another bit's node track does change the
+netlist, and LVS catches that.
