@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the
 specification and the plan, and a second reading of the plan added cases C1
-to C4. Each case below is a failure that was worked through by hand. The last
+to C4. A reading of the first landed circuit added cases D1 to D4. Each case below is a failure that was worked through by hand. The last
 column names the bench, row or test that covers it; where the covering part is
 not built yet, it is on the pending list (``signoff/pending``).
 
@@ -72,13 +72,14 @@ not built yet, it is on the pending list (``signoff/pending``).
      - Units sized for 1% (N 1 µm by 70 µm, P 2.5 µm by 14 µm), the P chain's
        mirror and diode for 0.15%. The 1.14% trim step at code 0 has no fix
        and is carried by the budget.
-     - ``make trim-mismatch`` (10 samples at tt); not run yet, listed as
-       pending.
+     - ``make trim-mismatch`` (10 samples at tt, each at the four supply and
+       temperature extremes, see D4); its record is pending.
    * - R8
      - A stopped clock holds the last step's current and rails the output.
      - minor
      - Operating rules in the README (see C2 for the number of edges).
-     - Not built: the power-up run with rst_n low and no clock is pending.
+     - Not built: a power-up run with no clock for 20 µs is pending. The
+       ``powerup`` bench (see D2) runs the clock throughout.
    * - R9
      - The power table omitted the logic and double-counted the array.
      - minor
@@ -124,3 +125,42 @@ not built yet, it is on the pending list (``signoff/pending``).
      - serious
      - Held. iref's source must be at least 1 GΩ, which leaves 0.024%.
      - ``trim`` bench slope rows, fed from 1 GΩ.
+   * - D1
+     - The ramp turns the P to N current ratio into 3.4 LSB per 1%, so the
+       row holds only within 0.29%. The ratio's sigma was about 0.24%, and
+       it moved with supply (0.79 LSB at ff and 1.32 V against 0.09 LSB at
+       1.08 V). One of ten samples at tt read 1.20 LSB.
+     - serious
+     - The P chain's extra mirror and vbp diode grew from 44 to 176 units
+       (about 0.07% each), and a second cascode holds the mirror's drain near
+       the N cells' nodes, so the ratio moves at most about 0.04% over the
+       supply range (four attempts under ``doc/attempts``). The arrays' own
+       mismatch remains, and a sample can still miss. A P to N ratio trim
+       is the remaining fix.
+     - ``make ramp-mismatch`` (ten samples at tt, 1.2 V and 1.32 V); its
+       record is pending.
+   * - D2
+     - The switch rails and the bias lines charged from tens of nanoamperes,
+       so after power-up the first step was lost and steps stayed 6 to 7
+       codes off until about 60 µs, within 1 code only after 110 µs.
+     - serious
+     - While ``clear`` is high the rails are precharged at about 2 µA and
+       vbn, vbnc2 and vbpc are brought near their levels. rst_n must stay
+       low for 40 µs after supplies and iref are valid.
+     - ``powerup`` bench, row wake_up at every corner.
+   * - D3
+     - Each bit was one multi-finger unit on a shared middle net, which a
+       common-centroid layout cannot match in LVS.
+     - fatal for the layout
+     - The matched core ``elaramp_cells`` has one instance for each unit
+       stack with a private middle net, and switches for each bit. It is
+       drawn and extracted, and every bench simulates the extraction.
+     - lvs of ``signoff/elaramp_cells.toml``; every bench of
+       ``signoff/elaramp.toml``.
+   * - D4
+     - The trim's mismatch run sampled only at 1.2 V and 27 C, where the slope
+       error equals the tester's residue.
+     - serious
+     - ``make trim-mismatch`` trims each sample once at 1.2 V and 27 C and
+       measures its slopes at the four supply and temperature extremes.
+     - ``make trim-mismatch``; its ten-sample record is pending.

@@ -166,3 +166,41 @@ layout script now reports each bit's centroid against its array's centre,
 and ``make check-layout``, part of ``make test``, fails when one is off by
 more than 1 nm. A unit wired to another bit's node track does change the
 netlist, and LVS catches that.
+
+Power-up with ramped supplies
+-----------------------------
+
+The first ``powerup`` bench run at tt found no wake-up within 150 µs. vbpc
+rode up with vdda to 0.35 V above it, held only by its 22 nA branch, so the
+P cascodes were off, vbp fell to 0.04 V, the op-amp was starved and the
+output railed. ``nswitch_on`` stayed at 0.15 V, charged by 44 nA into 10 pF.
+While ``clear`` is high the switch rails are now precharged, vbpc is clamped
+near its level, vbnc2 is pulled up and vbn is fed until a sense device trips.
+The schematic then woke in 54.5 µs at tt and slow and 46.5 µs at fast.
+
+Overshoot through the P mirror
+------------------------------
+
+With vbnc2 fed only by its own branch, the 176-unit mirror sat in triode for
+about 40 µs after power-up. As its drain rose, its gate capacitance pushed
+vbn up 11 mV and vbnc up 23 mV, and the unit currents overshot by 25%.
+vbnc2 is now pulled up while ``clear`` is high.
+
+Release of the vbpc clamp
+-------------------------
+
+When ``clear`` fell, the clamp load's gate edge pulled the clamp node 0.37 V
+low and kicked vbpc 34 mV down. Through the P diode's cascode, vbp moved
+1.8 mV and the P current 5% for about 15 µs at slow. The clamp's pull-down
+now has its own clear switch.
+
+Slow second cascode gate
+------------------------
+
+The first crossings run (``make crossings``, ss at 1.08 V and 0 C) missed the
+slope row with 2.50%, with the falling slope 2.65% steeper than the rising
+one after the trim. The second cascode of the P chain's extra mirror had 176
+units of gate on a line fed with 22 nA, and after ``clear`` that line was
+still falling by about 4.5 mV/µs during the trim's steps, which held vbp about
+0.7 mV low. The second cascode became one short device with a 90 nA gate
+branch, and the line now settles within 8 µs of ``clear``.
