@@ -144,10 +144,13 @@ not built yet, it is on the pending list (``signoff/pending``).
        so after power-up the first step was lost and steps stayed 6 to 7
        codes off until about 60 µs, within 1 code only after 110 µs.
      - serious
-     - While ``clear`` is high the rails are precharged at about 2 µA and
-       vbn, vbnc2 and vbpc are brought near their levels. rst_n must stay
-       low for 40 µs after supplies and iref are valid.
-     - ``powerup`` bench, row wake_up at every corner.
+     - Open. Start-up devices gated by ``clear`` woke the schematic in
+       46.5 µs to 54.5 µs, but they pulled the bias lines off their levels
+       during every reset, and the lines then settled for tens of
+       microseconds after it. The whole sign-off run with them missed the
+       slope row at fast, 1.32 V and 0 C (3.28%), so they were taken out.
+       A start-up that acts only at power-up is needed.
+     - ``powerup`` bench, row wake_up, pending.
    * - D3
      - Each bit was one multi-finger unit on a shared middle net, which a
        common-centroid layout cannot match in LVS.

@@ -174,9 +174,23 @@ The first ``powerup`` bench run at tt found no wake-up within 150 µs. vbpc
 rode up with vdda to 0.35 V above it, held only by its 22 nA branch, so the
 P cascodes were off, vbp fell to 0.04 V, the op-amp was starved and the
 output railed. ``nswitch_on`` stayed at 0.15 V, charged by 44 nA into 10 pF.
-While ``clear`` is high the switch rails are now precharged, vbpc is clamped
-near its level, vbnc2 is pulled up and vbn is fed until a sense device trips.
-The schematic then woke in 54.5 µs at tt and slow and 46.5 µs at fast.
+Start-up devices were added that acted while ``clear`` was high: a rail
+precharge, a vbpc clamp, a vbnc2 pull-up and a vbn feed stopped by a sense
+device. The schematic then woke in 54.5 µs at tt and slow and 46.5 µs at
+fast. They were later taken out again (see the next entries).
+
+Start-up devices disturb every reset
+------------------------------------
+
+With the start-up devices in, the whole sign-off run missed the slope row
+at fast, 1.32 V and 0 C with 3.28% (rising slope 1.136 mV, falling slope
+1.119 mV per code), and read 0.99% at tt, 1.32 V and 0 C. The devices act
+whenever ``clear`` is high, so they pulled the bias lines and the rails off
+their levels in every reset, and the trim's steps, which start right after
+``clear`` falls, ran while the lines were still settling. The operating
+point of every bench is taken with ``clear`` high, so the benches saw it
+after every reset. The devices were taken out, and the wake-up is open
+until a start-up circuit acts only at power-up.
 
 Overshoot through the P mirror
 ------------------------------
@@ -184,7 +198,8 @@ Overshoot through the P mirror
 With vbnc2 fed only by its own branch, the 176-unit mirror sat in triode for
 about 40 µs after power-up. As its drain rose, its gate capacitance pushed
 vbn up 11 mV and vbnc up 23 mV, and the unit currents overshot by 25%.
-vbnc2 is now pulled up while ``clear`` is high.
+vbnc2 was then pulled up while ``clear`` was high, until the start-up
+devices were taken out.
 
 Release of the vbpc clamp
 -------------------------
@@ -192,7 +207,7 @@ Release of the vbpc clamp
 When ``clear`` fell, the clamp load's gate edge pulled the clamp node 0.37 V
 low and kicked vbpc 34 mV down. Through the P diode's cascode, vbp moved
 1.8 mV and the P current 5% for about 15 µs at slow. The clamp's pull-down
-now has its own clear switch.
+got its own clear switch, before the start-up devices were taken out.
 
 Slow second cascode gate
 ------------------------

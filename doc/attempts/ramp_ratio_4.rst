@@ -40,3 +40,7 @@ slope was 0.120 % steeper than the rising one, and with the short cascode as
 well 0.110 %. The gate line then settled within 8 µs of clear instead of still
 falling 4 mV/µs at the end of the run. Figures are from decks of the schematic
 bias with the extracted array, not kept in the project.
+
+With the change, ``signoff sim signoff/elaramp.toml stab ramp --corner tt``
+(the array extracted, every other block from its schematic) read a phase
+margin of 71.10 degrees and a ramp error of 0.083 LSB.
