@@ -8,7 +8,7 @@ output joins consecutive samples by ramps and its images fall as
 (sin x/x)², 59.6 dB under the tone for the first image of a tone at fclk/32.
 A 4.8 MΩ leak resistor across the integrating capacitor holds the output's
 mean at vcm, so the DAC is AC-coupled above about 3.3 kHz. No reconstruction
-filter is needed, and the macro draws about 7 µW without its logic.
+filter is needed, and the macro draws about 9 µW without its logic.
 
 ```
  code[7:0] ─┐                        n_on[5:0]
@@ -24,29 +24,51 @@ filter is needed, and the macro draws about 7 µW without its logic.
 
 ## Results
 
-The figures below come from the schematic, with every analog block as
-transistors and the differentiator co-simulated from its RTL, in the whole
-sign-off run (`signoff run signoff/elaramp.toml`) of this revision. None is
-from the model or an extracted layout yet. Slope error is the worse of the two
-signs over the four supply and temperature extremes of each corner.
+The figures below come from single-bench runs of this revision
+(`signoff sim signoff/elaramp.toml BENCH --corner CORNER`), with every analog
+block as transistors, the differentiator co-simulated from its RTL, and the
+current-cell core `elaramp_cells` as extracted from its layout (capacitance
+only). The other blocks are simulated from their schematics with estimated
+wire loads. The whole sign-off run has not been completed on this revision,
+so a figure that is missing here was not measured on it. No figure is from
+the model yet.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Ramp error, settled levels (LSB) | at most 1.0 | 0.34 | 0.26 | 0.79 | ramp |
-| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.6 | -58.4 | -59.0 | tone |
-| Slope error after trim (%) | at most 1.5 | 0.55 | 0.31 | 0.35 | trim |
-| Slope error before trim (%) | printed | 0.55 | 9.6 | 10.5 | trim |
-| Trim code chosen | | 16 | 6 | 27 | trim |
-| Damped-integration corner (kHz) | 2 to 6 | 3.30 | 2.49 | 4.89 | trim |
-| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.1 | 75.0 | 66.8 | stab |
-| Loop crossing, code 0 (kHz) | | 342 | 336 | 345 | stab |
-| Power during the tone (µW) | at most 25, stretch 12 | 7.0 | | | tone |
+| Ramp error, settled levels (LSB) | at most 1.0 | 0.069 | 0.170 | 0.075 | ramp |
+| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | | | 66.8 | stab |
+| Slope error after trim, 1.32 V and 0 C (%) | at most 1.5 | 0.36 | | 0.31 | trim |
+| Slope error after trim, 1.32 V and 70 C (%) | at most 1.5 | | | 0.04 | trim |
+| Slope error before trim, 1.32 V and 0 C (%) | printed | 0.62 | | 9.98 | trim |
+| Trim code chosen | | 15 | | 26 | trim |
+| Damped-integration corner, at the corner (kHz) | 2 to 6 | | | 4.93 | trim |
+
+The figures of the drawn core alone come from a whole run of its own
+configuration, `signoff run signoff/elaramp_cells.toml`, on the extracted
+core, made while the bias still had its 44-unit P chain: bit 4's P to N current ratio lies within 0.42% of 1 over ten mismatch
+samples at each corner (limit 1.06%), and the full-scale ratio within 0.994
+to 1.0045.
 
 The power counts both supply pins, iref times vdd and the power exchanged
 with vcm and vdump, but not yet the logic's own share, which is to come from
 OpenSTA on the synthesised netlist. The SNDR on the model, the model's
 agreement with the transistors, the logic bench and the flow are not built
 yet and are on the pending list.
+
+## Current-cell core
+
+The matched core, `elaramp_cells`, holds the 64 N and 64 P unit stacks (unit
+and cascode, each stack with its own middle net), the edge dummies and the
+steering switches. `layout/elaramp_cells.py` draws it from the kit's PCells.
+The N units stand in one row of 67 columns and the P units in three rows of
+23, and every bit's units are placed symmetrically about the centre of their
+array. The drawn core is 214.09 µm by 98.90 µm (21,173 µm²). Its own
+configuration, `signoff/elaramp_cells.toml`, judges DRC, LVS and the bit 4
+P to N current ratio over ten mismatch samples at each corner.
+`make check-layout` checks that each bit's centroid lies on its array's
+centre, which LVS cannot see.
+
+![Drawn core](doc/elaramp_cells.png)
 
 ## Running it
 
@@ -60,10 +82,14 @@ make tone
 make test
 ```
 
-`make signoff` runs the whole sign-off, `signoff run signoff/elaramp.toml`.
+`make signoff` runs the whole sign-off, `signoff run` on each configuration
+in `signoff/`. `make layout` draws the core into `build/layout/`.
+`make ramp-mismatch`, `make trim-mismatch` and `make crossings` run the
+longer sweeps outside CI and write their records to `doc/`.
 The project needs the `signoff` tool, ngspice 45 with d_cosim and Icarus
-Verilog, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2
-kit under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only
+Verilog, Icarus Verilog, Magic, Netgen, KLayout's Python module (as
+`$PYTHON_EXE`), Python 3 with NumPy and pytest, and the IHP SG13G2 kit under
+`$PDK_ROOT`. The last line of a signoff run is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, `signoff/pending`, which CI prints.
 
@@ -74,7 +100,7 @@ is on the pending list, `signoff/pending`, which CI prints.
 | vdda, vddd | supply | 1.08 V to 1.32 V, analog and logic |
 | vss | ground | common ground |
 | clk | input | 1 MHz clock, code taken on the rising edge |
-| rst_n | input | asynchronous reset to mid-code, active low, 100 ns or longer |
+| rst_n | input | asynchronous reset to mid-code, active low, 100 ns or longer; at power-up until the bias has settled |
 | code[7:0] | input | offset binary, 128 is mid-scale |
 | trim[4:0] | input | capacitor trim code, 16 nominal |
 | leak_en | input | high closes the leak switch |
@@ -86,14 +112,19 @@ is on the pending list, `signoff/pending`, which CI prints.
 
 ## Operating rules
 
+At power-up, `rst_n` must stay low with `clk` running until the supplies,
+iref and the bias have settled. The bias lines and switch rails charge from
+the reference alone, and the `powerup` bench finds no wake-up within its run
+(the wake_up row is pending), so this revision bounds that time by no
+measured figure.
+
 The code must stay constant for at least six rising edges of `clk` before the
 clock is stopped, because a stopped clock holds the last registered step and
 its current, and a full-scale jump takes five edges to deliver and a sixth to
-register a zero step. `rst_n` must be low at power-up until `clk` runs. After
-`rst_n` rises, the output is held at vcm through the clear switch for ten
-clocks, two for the reset synchroniser and eight more so that even a 100 ns
-reset pulse returns the integrator to vcm, and the first code is taken on the
-eleventh rising edge.
+register a zero step. After `rst_n` rises, the output is held at vcm through
+the clear switch for ten clocks, two for the reset synchroniser and eight
+more so that even a 100 ns reset pulse returns the integrator to vcm, and the
+first code is taken on the eleventh rising edge.
 
 ## Trim
 
@@ -107,10 +138,11 @@ slopes are measured again at that code.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, and the macro `elaramp.sp` |
+| spice/ | one block a file, the array's parent `elaramp_array.sp` and the macro `elaramp.sp` |
+| layout/ | the script that draws the current-cell core |
 | rtl/ | the differentiator and its d_cosim wrapper |
 | bench/ | ngspice decks and the command benches' scripts |
 | python/elaramp/ | measurement and the production trim, tests in python/tests/ |
-| signoff/ | configuration, the copied limits, pending list |
+| signoff/ | configurations, the copied limits, pending list |
 | tests/ | bench stimuli in cases/, planted faults in faults/ |
-| doc/ | design review, design failure notes |
+| doc/ | design review, design failure notes, bench notes, sweep records, attempts |
