@@ -36,6 +36,7 @@ the model yet.
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Ramp error, settled levels (LSB) | at most 1.0 | 0.069 | 0.170 | 0.075 | ramp |
+| First image, fclk - fout (dBc) | at most -50, stretch -56 | | -58.3 | | tone |
 | Integrator phase margin, codes 0 and 31 (deg) | at least 55 | | | 66.8 | stab |
 | Slope error after trim, 1.32 V and 0 C (%) | at most 1.5 | 0.36 | | 0.31 | trim |
 | Slope error after trim, 1.32 V and 70 C (%) | at most 1.5 | | | 0.04 | trim |
