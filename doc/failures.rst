@@ -219,3 +219,14 @@ units of gate on a line fed with 22 nA, and after ``clear`` that line was
 still falling by about 4.5 mV/µs during the trim's steps, which held vbp about
 0.7 mV low. The second cascode became one short device with a 90 nA gate
 branch, and the line now settles within 8 µs of ``clear``.
+
+Parallel layout runs
+--------------------
+
+The sign-off's fault stage failed in CI with "the command fails without the
+fault" for ``make check-layout``, and a fault's ``make layout`` build failed
+once in a repeat. The kit's PCell library writes each pre-processed module to
+the temporary folder under a fixed name and deletes it after loading, so two
+runs of ``layout/elaramp_cells.py`` at once (the clean copy and a fault copy)
+deleted each other's files. Three repeats of the fault stage here failed twice.
+The script now gives the library a temporary folder of its own.

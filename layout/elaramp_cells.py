@@ -1,9 +1,18 @@
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 kit_python = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [kit_python, os.path.join(kit_python, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its pre-processed modules under fixed names into the
+# temporary folder and deletes them again, so two runs at once (the fault copies of the
+# sign-off) delete each other's files. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="elaramp_cells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
