@@ -33,11 +33,12 @@ clean:
 # records of the fixed-seed mismatch samples at tt, kept in doc/ with their misses
 # A target fails when a run leaves no figure.
 SAMPLES ?= 10
+JOBS ?= 3
 
 ramp-mismatch: all deps
 	rm -rf build/ramp_mismatch && mkdir -p build/ramp_mismatch
 	for vdd in 1.2 1.32; do \
-	  $(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples $(SAMPLES) --at vdd=$$vdd -j 3 \
+	  $(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples $(SAMPLES) --at vdd=$$vdd -j $(JOBS) \
 	    --out build/ramp_mismatch/vdd_$$vdd > build/ramp_mismatch/vdd_$$vdd.log 2>&1; \
 	  echo "exit status $$?" >> build/ramp_mismatch/vdd_$$vdd.log; \
 	done
@@ -49,7 +50,7 @@ ramp-mismatch: all deps
 trim-mismatch: all deps
 	rm -rf build/trim_mismatch && mkdir -p build/trim_mismatch
 	ELARAMP_TRIM_EXTREMES=1 $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) \
-	  --at vdd=1.2 --at temp=27 -j 3 --out build/trim_mismatch/tt > build/trim_mismatch/tt.log 2>&1; \
+	  --at vdd=1.2 --at temp=27 -j $(JOBS) --out build/trim_mismatch/tt > build/trim_mismatch/tt.log 2>&1; \
 	  echo "exit status $$?" >> build/trim_mismatch/tt.log
 	$(PYTHON) bench/records.py trim --samples $(SAMPLES) build/trim_mismatch/tt > doc/trim_mismatch.txt; \
 	  status=$$?; cat doc/trim_mismatch.txt; exit $$status
@@ -66,7 +67,7 @@ crossing_ff_passives_slow = --corner ff_passives_slow --at vdd=1.32 --at temp=70
 crossings: all deps
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(foreach crossing,$(CROSSINGS),$(SIGNOFF) sim bench/crossings.toml stab ramp trim \
-	  $(crossing_$(crossing)) -j 3 --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1; \
+	  $(crossing_$(crossing)) -j $(JOBS) --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1; \
 	  echo "exit status $$?" >> build/crossings/$(crossing).log;)
 	$(PYTHON) bench/records.py crossings $(addprefix build/crossings/,$(CROSSINGS)) > doc/crossings.rst; \
 	  status=$$?; cat doc/crossings.rst; exit $$status
