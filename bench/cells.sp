@@ -39,10 +39,10 @@ Xclear clear clear_src vddd 0 sg13g2_buf_1
 
 * bias block and array
 * ibias ends in a copy of the op-amp's bias diode
-Xbias vdda 0 iref vbn vbnc vbp vbpc ibias clear elaramp_bias
+Xbias vdda 0 iref vbn vbnc vbp vbpc ibias clear start elaramp_bias
 XMibias ibias ibias 0 0 sg13_lv_nmos w=6.5u l=12u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 Xarray vdda 0 vbn vbnc vbp vbpc sum vdump n_on0 n_on1 n_on2 n_on3 n_on4 n_on5
-+ p_on0 p_on1 p_on2 p_on3 p_on4 p_on5 clear elaramp_array
++ p_on0 p_on1 p_on2 p_on3 p_on4 p_on5 start elaramp_array
 
 * the integrator's virtual ground, and the ammeter on it
 Vsum sum 0 0.6

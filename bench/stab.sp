@@ -22,9 +22,9 @@ Xp4 p_on4 low vddd 0 sg13g2_buf_1
 Xp5 p_on5 low vddd 0 sg13g2_buf_1
 
 * the macro's analog core, opened at the op-amp output
-Xbias vdda 0 iref vbn vbnc vbp vbpc ibias clear elaramp_bias
+Xbias vdda 0 iref vbn vbnc vbp vbpc ibias clear start elaramp_bias
 Xarray vdda 0 vbn vbnc vbp vbpc sum vdump n_on0 n_on1 n_on2 n_on3 n_on4 n_on5
-+ p_on0 p_on1 p_on2 p_on3 p_on4 p_on5 clear elaramp_array
++ p_on0 p_on1 p_on2 p_on3 p_on4 p_on5 start elaramp_array
 Xopamp vdda 0 vcm sum amp_out ibias elaramp_opamp
 Xcapbank vdda 0 sum out clear trim0 trim1 trim2 trim3 trim4 elaramp_capbank
 Xleak vdda 0 sum out leak_en elaramp_leak

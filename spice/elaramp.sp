@@ -46,8 +46,8 @@ Xout_n_on4 n_on4 n_on4_a vddd vss sg13g2_buf_1
 Xout_n_on5 n_on5 n_on5_a vddd vss sg13g2_buf_1
 
 * analog core
-Xbias vdda vss iref vbn vbnc vbp vbpc ibias clear elaramp_bias
-Xarray vdda vss vbn vbnc vbp vbpc sum vdump n_on0 n_on1 n_on2 n_on3 n_on4 n_on5 p_on0 p_on1 p_on2 p_on3 p_on4 p_on5 clear elaramp_array
+Xbias vdda vss iref vbn vbnc vbp vbpc ibias clear start elaramp_bias
+Xarray vdda vss vbn vbnc vbp vbpc sum vdump n_on0 n_on1 n_on2 n_on3 n_on4 n_on5 p_on0 p_on1 p_on2 p_on3 p_on4 p_on5 start elaramp_array
 Xopamp vdda vss vcm sum out ibias elaramp_opamp
 Xcapbank vdda vss sum out clear trim0 trim1 trim2 trim3 trim4 elaramp_capbank
 Xleak vdda vss sum out leak_en elaramp_leak

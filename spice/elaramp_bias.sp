@@ -1,5 +1,6 @@
-.subckt elaramp_bias vdda vss iref vbn vbnc vbp vbpc ibias clear
-* clear reaches no device, because the start-up devices that it gated disturbed the bias after every reset
+.subckt elaramp_bias vdda vss iref vbn vbnc vbp vbpc ibias clear start
+* start, high only at power-up, drives the start-up devices here and the switch rails' precharge
+* in the drivers. Start-up devices on clear disturbed the bias after every reset.
 
 * reference stack
 * iref (0.5 uA) sets vbn across 45.45 n units for 11.0 nA each, and vbnc across 45.45 n cascodes,
@@ -40,6 +41,46 @@ XPpcr top vbpc vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.6
 XPib ibsrc vbp vdda vdda sg13_lv_pmos w=34.2u l=4u ng=12 as=11.63p ad=11.63p ps=76.56u pd=76.56u
 XPibc ibias vbpc ibsrc vdda sg13_lv_pmos w=34.2u l=2u ng=12 as=11.63p ad=11.63p ps=76.56u pd=76.56u
 
+* power-up timer
+* start is high from the supplies' rise until clear first falls, or for about 15 to 31 us if
+* rst_n stays low, and never again: a reset after power-up leaves the bias lines alone
+* two long devices in series charge armed at a few nA, and set the time with the capacitor
+XPtrk armed vss trickle vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPtrk2 trickle vss vdda vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* about 1.9 pF
+XCarm armed vss cap_cmim w=35u l=35u
+* the first fall of clear arms the timer at once; armed then stays at vdda through resets
+XPrel armed clear vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* long inverters keep the crossing current low while armed rises slowly
+XMsti start armed vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPsti start armed vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstn start_n start vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPstn start_n start vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* vbn feed
+* the sense trips a few mV under the vbn level at every corner, so the feed is off once the bias runs
+XPsuload start_load vss vdda vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPsugate feed start_n start_load vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsusense feed vbn vss vss sg13_lv_nmos w=3.5u l=10u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMsuoff feed start_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsufeed vdda feed vbn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* second cascode gate pull-up
+* its own branch is too weak to charge the mirror's cascode gates in time, and a starved mirror
+* couples its drain's rise into vbn and vbnc. About 0.3 uA, because the line overshoots its level
+* while start is high, and its fall afterwards draws charge from vbp through the mirror's cascode
+XPsulev vbnc2 start_n vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* vbpc clamp
+* the supply ramp lifts vbpc above its level, from where the 22 nA branch needs about a millisecond,
+* so a six-times replica of the p cascode branch against a long load holds it just under its level
+XPclr clamp_top vbpc vdda vdda sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPclc clamp vbpc clamp_top vdda sg13_lv_pmos w=30u l=15u ng=12 as=10.2p ad=10.2p ps=68.16u pd=68.16u
+XMclload clamp start vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the pull-down has its own start switch, because the load's gate edge kicks the clamp node low
+XPclpull vbpc clamp pull vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMclsw pull start vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * wire load estimates
 Cvbn vbn vss 20f
 Cvbnc vbnc vss 20f
@@ -47,5 +88,6 @@ Cvbnc2 vbnc2 vss 20f
 Cvbp vbp vdda 20f
 Cvbpc vbpc vdda 20f
 Cibias ibias vss 20f
+Cstart start vss 20f
 
 .ends

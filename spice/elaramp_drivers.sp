@@ -90,8 +90,8 @@ XNdrv2 dump_gate dump_drive gate_on vss sg13_lv_nmos w=0.15u l=0.13u m={k} as=0.
 + n_dump_gate0 n_dump_gate1 n_dump_gate2 n_dump_gate3 n_dump_gate4 n_dump_gate5
 + p_sum_gate0 p_sum_gate1 p_sum_gate2 p_sum_gate3 p_sum_gate4 p_sum_gate5
 + p_dump_gate0 p_dump_gate1 p_dump_gate2 p_dump_gate3 p_dump_gate4 p_dump_gate5
-+ clear
-* clear reaches no device, because the rail precharge that it gated disturbed the rails after every reset
++ start
+* start is high only at power-up (elaramp_bias); a precharge on clear disturbed the rails after every reset
 
 * n bits
 Xn0 vdda vss n_on0 nswitch_on n_sum_gate0 n_dump_gate0 elaramp_drivers_n k=1 lm=1
@@ -120,6 +120,13 @@ XMfeed pswitch_on vbn vss vss sg13_lv_nmos w=4u l=70u ng=4 as=1.36p ad=1.36p ps=
 * a full step draws its gate charge from these, and the droop moves every selected node
 XCnswitch nswitch_on vss cap_cmim w=81.6u l=81.6u
 XCpswitch pswitch_on vss cap_cmim w=81.6u l=81.6u
+
+* rail precharge, while start is high
+* about 2 uA each, so the rails charge within the power-up; the diodes clamp them near their level
+XMstart start_n start vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPstart start_n start vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPnpre nswitch_on start_n vdda vdda sg13_lv_pmos w=0.6u l=10u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMppre pswitch_on start vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire load estimates
 Cnswitch nswitch_on vss 100f
