@@ -144,13 +144,15 @@ not built yet, it is on the pending list (``signoff/pending``).
        so after power-up the first step was lost and steps stayed 6 to 7
        codes off until about 60 µs, within 1 code only after 110 µs.
      - serious
-     - Open. Start-up devices gated by ``clear`` woke the schematic in
+     - Fixed. Start-up devices gated by ``clear`` woke the schematic in
        46.5 µs to 54.5 µs, but they pulled the bias lines off their levels
-       during every reset, and the lines then settled for tens of
-       microseconds after it. The whole sign-off run with them missed the
-       slope row at fast, 1.32 V and 0 C (3.28%), so they were taken out.
-       A start-up that acts only at power-up is needed.
-     - ``powerup`` bench, row wake_up, pending.
+       during every reset, and the whole sign-off run with them missed the
+       slope row at fast, 1.32 V and 0 C (3.28%). They now act on ``start``,
+       a power-up timer's pulse from the supplies' rise until ``clear`` first
+       falls: wake-up 54.5, 54.5 and 46.5 µs at tt, slow and fast with the
+       core extracted, and the trim at fast, 1.32 V and 0 C reads 0.30%.
+       rst_n's rule in the README's operating rules.
+     - ``powerup`` bench, row wake_up, at every corner.
    * - D3
      - Each bit was one multi-finger unit on a shared middle net, which a
        common-centroid layout cannot match in LVS.

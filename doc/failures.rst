@@ -189,8 +189,9 @@ whenever ``clear`` is high, so they pulled the bias lines and the rails off
 their levels in every reset, and the trim's steps, which start right after
 ``clear`` falls, ran while the lines were still settling. The operating
 point of every bench is taken with ``clear`` high, so the benches saw it
-after every reset. The devices were taken out, and the wake-up is open
-until a start-up circuit acts only at power-up.
+after every reset. The devices were taken out, and later put back on
+``start``, the pulse of a power-up timer that ends when ``clear`` first falls
+and never rises in a later reset (power-up notes).
 
 Overshoot through the P mirror
 ------------------------------

@@ -3,13 +3,27 @@ Power-up
 
 The bias and switch-rail lines of elaramp are fed by currents of tens of
 nanoamperes to half a microampere and carry tens to hundreds of picofarads of
-gate, so from zero supplies they take more than a hundred microseconds to
-reach their levels, and the output is wrong until they do. The circuit has no
-start-up aid at present. Start-up devices that acted while ``clear`` was high
-woke the schematic in about 50 µs, but they pulled the lines off their levels
-in every reset as well, and the slope after a reset then missed its row, so
-they were taken out (design failure notes). The wake-up row is pending until a
-start-up circuit acts at power-up only.
+gate, so from zero supplies, on their own, they take more than a hundred
+microseconds to reach their levels, and the output is wrong until they do.
+
+Start-up circuit
+----------------
+
+A power-up timer in ``elaramp_bias`` raises ``start`` from the supplies' rise
+until ``clear`` first falls, and never again. Its node ``armed`` sits on a
+1.9 pF capacitor, charged by two long PMOS devices in series at a few
+nanoamperes, and the first fall of ``clear`` pulls it to vdda at once; an
+inverter gives ``start``. If ``rst_n`` stays low, the timer ends the pulse by
+itself 15 µs to 31 µs after the supplies start (timer alone, tt, ss and ff at
+the supply and temperature extremes, supplies over 10 µs). At the operating
+point of every other bench ``armed`` is at vdda, so ``start`` is low there.
+
+While ``start`` is high, the drivers precharge the two switch rails at about
+2 µA each, a feed stopped by a sense device brings vbn near its level, a
+pull-up charges vbnc2, and a replica clamp holds vbpc just under its level.
+The same devices had first been gated by ``clear``, where they pulled the lines
+off their levels in every reset and the slope after a reset missed its row
+(design failure notes); on ``start`` they act at power-up only.
 
 Bench
 -----
@@ -45,16 +59,9 @@ fails.
 Results
 -------
 
-All runs are on the schematic. The runs with the start-up devices were
-``signoff sim signoff/elaramp.toml powerup --corner CORNER --schematic``
-on the circuit with those devices in. Without them the circuit did not wake within the run
-at either corner that was run: vbpc rode up with the supply to about 0.35 V
-above it, where only the 22 nA branch pulls it down, so the P cascodes stayed
-off, vbp fell towards ground, the op-amp's bias was starved and the output
-railed. The run without them at tt was this bench over 16 steps
-(150.75 µs) on an earlier P chain of 44 units. The one at slow used the same
-sequence, sources and logic in a design deck of the circuit without the
-start-up devices, also over 16 steps.
+The runs with the power-up timer are ``signoff sim signoff/elaramp.toml
+powerup --corner CORNER`` on the macro with the array's core extracted
+(capacitance only) and the other blocks as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -64,35 +71,44 @@ start-up devices, also over 16 steps.
      - tt
      - slow
      - fast
-   * - wakeup_us, before the fix
-     - none in 150.75 µs
-     - none in 150.75 µs
-     - not run
-   * - wakeup_us, with the start-up devices (taken out)
+   * - wakeup_us (row: at most 60)
      - 54.5
      - 54.5
      - 46.5
-   * - Error of the first step (+63), with them (LSB)
-     - -8.78
-     - -14.37
-     - -5.38
-   * - Worst error from the wake-up on, with them (LSB)
-     - 0.39
-     - 0.61
-     - 0.52
-   * - Run time, one core (s)
-     - 456
-     - 567
-     - 295
+   * - Error of the first step (+63) (LSB)
+     - -8.60
+     - -14.58
+     - -3.83
+   * - Worst error from the wake-up on (LSB)
+     - 0.47
+     - 0.68
+     - 0.55
 
-The wake-up row (wake_up, ``powerup.wakeup_us``) holds the figure to at most
-60 µs at every corner.
+The wake-up is read at the bench's step instants, one every 8 µs, so a
+figure stands for the first step within 1 LSB. An earlier run of the same
+bench, with the start-up devices on ``clear`` and the core as schematic, read
+54.5, 54.5 and 46.5 µs as well; without any start-up devices the circuit did
+not wake within 150.75 µs at tt or slow (vbpc rode up with the supply to
+about 0.35 V above its level, where only the 22 nA branch pulls it down, the
+P cascodes stayed off and the op-amp was starved).
+
+What sets the wake-up was read from one run at tt with the bias lines saved
+(the same deck with more saved nodes): the timer ended ``start`` at 20 µs,
+before ``clear`` fell. vbn was then 9 mV under its final level, 4.0 mV at
+30 µs, 1.7 mV at 40 µs and 0.7 mV at 50 µs, settling through the reference
+diode's own conductance (about 10 µS on 86 pF of gate, about 9 µs). The N
+units run near weak inversion, so 1 mV of vbn moves the step by 2% to 3%, and
+vbn sets the wake-up. vbpc and vbnc2 settle more slowly (still 7 mV and
+10 mV off at 60 µs) but move the currents far less through the cascodes.
 
 Operating rule
 --------------
 
-Until the wake-up is met, rst_n must stay low with the clock running until the
-supplies, iref and the bias have settled, and no figure of this document
-bounds that time for the present circuit. The run of the first circuit in
-the design review (case D2) came within 1 code about 110 µs after the
-supplies at tt.
+At power-up, ``rst_n`` stays low with ``clk`` running until the supplies and
+iref are valid, which the bench reaches 2 µs before ``rst_n`` rises (supplies
+and iref from zero over 10 µs, ``rst_n`` at 12 µs). Steps are within 1 LSB
+from 54.5 µs after the supplies start (46.5 µs at fast); a step before that
+is delivered short, by up to 14.6 LSB for the first full step at slow. A
+microcontroller DAC often wakes in about 10 µs; this one needs about 55 µs.
+Supplies that take longer than 10 µs to rise were not run: the timer's pulse
+may then end before the supplies are valid.

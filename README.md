@@ -101,7 +101,7 @@ is on the pending list, `signoff/pending`, which CI prints.
 | vdda, vddd | supply | 1.08 V to 1.32 V, analog and logic |
 | vss | ground | common ground |
 | clk | input | 1 MHz clock, code taken on the rising edge |
-| rst_n | input | asynchronous reset to mid-code, active low, 100 ns or longer; at power-up until the bias has settled |
+| rst_n | input | asynchronous reset to mid-code, active low, 100 ns or longer; at power-up until the supplies and iref are valid |
 | code[7:0] | input | offset binary, 128 is mid-scale |
 | trim[4:0] | input | capacitor trim code, 16 nominal |
 | leak_en | input | high closes the leak switch |
@@ -113,11 +113,15 @@ is on the pending list, `signoff/pending`, which CI prints.
 
 ## Operating rules
 
-At power-up, `rst_n` must stay low with `clk` running until the supplies,
-iref and the bias have settled. The bias lines and switch rails charge from
-the reference alone, and the `powerup` bench finds no wake-up within its run
-(the wake_up row is pending), so this revision bounds that time by no
-measured figure.
+At power-up, `rst_n` must stay low with `clk` running until the supplies and
+iref are valid; the `powerup` bench raises the supplies and iref from zero
+over 10 µs and `rst_n` at 12 µs. A power-up timer in the bias block drives
+the start-up devices from the supplies' rise until `clear` first falls, and
+never in a later reset. Full steps are then within 1 LSB from 54.5 µs after
+the supplies start at tt and slow and from 46.5 µs at fast (powerup bench,
+array core extracted); a step before that is delivered short, by up to
+14.6 LSB. The circuit needs about 55 µs to wake, where a microcontroller DAC
+often wakes in about 10 µs. Supplies slower than 10 µs were not run.
 
 The code must stay constant for at least six rising edges of `clk` before the
 clock is stopped, because a stopped clock holds the last registered step and
