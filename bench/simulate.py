@@ -22,17 +22,21 @@ RAMPED = {
 }
 
 
+CLOCK = "Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)"
+
+
 class SimulationError(RuntimeError):
     pass
 
 
-def run_folder(supply_ramp=None):
+def run_folder(supply_ramp=None, clock_delay=None):
     """The run's folder, with ngspice's start-up file and the project's decks.
 
     The macro and the fixture name files by the project's root, which signoff
     fills in for plain decks only, so the copies here carry it written out.
     With supply_ramp, the fixture's supplies and reference current rise from
-    zero over that many seconds.
+    zero over that many seconds. With clock_delay, the clock's first rising
+    edge comes that many seconds late.
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -43,7 +47,18 @@ def run_folder(supply_ramp=None):
         (folder / Path(source).name).write_text(text)
     if supply_ramp is not None:
         ramped_sources(folder, supply_ramp)
+    if clock_delay is not None:
+        delayed_clock(folder, clock_delay)
     return folder
+
+
+def delayed_clock(folder, delay):
+    """The fixture's copy with the clock held low for delay seconds more."""
+    fixture = folder / "fixture.sp"
+    text = fixture.read_text()
+    if text.count(CLOCK) != 1:
+        raise SimulationError(f"bench/fixture.sp has no single line '{CLOCK}' to delay")
+    fixture.write_text(text.replace(CLOCK, CLOCK.replace("0.5u", f"{0.5e-6 + delay:.6g}")))
 
 
 def ramped_sources(folder, ramp):
@@ -62,15 +77,15 @@ def ramped_sources(folder, ramp):
 
 
 def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=None, supply_ramp=None,
-             step=5e-9):
+             step=5e-9, clock_delay=None):
     """Runs the macro in its bench fixture through a code sequence.
 
-    vdd and temp, when given, replace the corner's own, and supply_ramp starts
-    the supplies from zero. step is the transient's print step, which also
+    vdd and temp, when given, replace the corner's own, supply_ramp starts
+    the supplies from zero, and clock_delay holds the clock back. step is the transient's print step, which also
     caps its time step. Returns the time axis and one array for each saved
     vector.
     """
-    folder = run_folder(supply_ramp)
+    folder = run_folder(supply_ramp, clock_delay)
     data = f"{name}.txt"
     lines = [
         f"elaramp {name}",

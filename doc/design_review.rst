@@ -78,8 +78,9 @@ not built yet, it is on the pending list (``signoff/pending``).
      - A stopped clock holds the last step's current and rails the output.
      - minor
      - Operating rules in the README (see C2 for the number of edges).
-     - Not built: a power-up run with no clock for 20 µs is pending. The
-       ``powerup`` bench (see D2) runs the clock throughout.
+     - ``powerup_noclock`` bench, row power_up_no_clock: supplies from zero,
+       rst_n low and no clock for 20 µs, then clocks; the output stays
+       within 0.31 mV of vcm at tt, slow and fast (core extracted).
    * - R9
      - The power table omitted the logic and double-counted the array.
      - minor

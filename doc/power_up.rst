@@ -101,6 +101,37 @@ units run near weak inversion, so 1 mV of vbn moves the step by 2% to 3%, and
 vbn sets the wake-up. vbpc and vbnc2 settle more slowly (still 7 mV and
 10 mV off at 60 µs) but move the currents far less through the cascodes.
 
+Power-up with no clock
+----------------------
+
+A stopped clock holds the last registered step, so the output stays at vcm
+at power-up only if the reset state reaches the array and the clear switch
+without a clock edge. The ``powerup_noclock`` bench
+(``bench/powerup_noclock.py``) raises the supplies and iref from zero over
+10 µs with rst_n low and the clock stopped; the first clock edge comes at
+20.5 µs, rst_n rises at 32 µs, and the code stays at mid-code with the leak
+off. It reads the output against vcm just before the release and eight
+clocks after clear. Row power_up_no_clock holds both within 1.1 mV (1 LSB).
+Runs: ``signoff sim signoff/elaramp.toml powerup_noclock --corner CORNER``,
+core extracted, other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Output minus vcm in reset (mV)
+     - -0.158
+     - -0.307
+     - -0.072
+   * - Output minus vcm after clear (mV)
+     - -0.073
+     - -0.106
+     - -0.064
+
 Operating rule
 --------------
 

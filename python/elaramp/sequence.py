@@ -140,6 +140,18 @@ def leak_sequence(step=32, settle_clocks=8, decay_clocks=44, sample_every=4, pow
     return Sequence(codes, {power_up_clocks}, points)
 
 
+def stopped_clock_sequence(stopped_clocks=20, release_clocks=12, hold_clocks=8):
+    """Mid-code throughout: power-up with no clock for stopped_clocks, reset, then idle clocks.
+
+    The clock's first edge is edge stopped_clocks; rst_n rises half a clock
+    before edge stopped_clocks + release_clocks. The points are the level in
+    reset just before that release and the level hold_clocks after clear.
+    """
+    release = stopped_clocks + release_clocks
+    codes = [MID_CODE] * (release + CLEAR_CLOCKS + hold_clocks)
+    return Sequence(codes, {release}, [(release, MID_CODE), (len(codes), MID_CODE)])
+
+
 def power_up_sequence(release_clocks=12, steps=9, step_clocks=8):
     """Mid-code through power-up and reset, then full steps up, down, down and up in turn.
 
