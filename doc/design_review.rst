@@ -73,7 +73,8 @@ not built yet, it is on the pending list (``signoff/pending``).
        mirror and diode for 0.15%. The 1.14% trim step at code 0 has no fix
        and is carried by the budget.
      - ``make trim-mismatch`` (10 samples at tt, each at the four supply and
-       temperature extremes, see D4); its record is pending.
+       temperature extremes, see D4): every sample within the row, worst
+       1.12% (doc/trim_mismatch.txt).
    * - R8
      - A stopped clock holds the last step's current and rails the output.
      - minor
@@ -169,4 +170,5 @@ not built yet, it is on the pending list (``signoff/pending``).
      - serious
      - ``make trim-mismatch`` trims each sample once at 1.2 V and 27 C and
        measures its slopes at the four supply and temperature extremes.
-     - ``make trim-mismatch``; its ten-sample record is pending.
+     - ``make trim-mismatch``: ten samples, worst 1.12% at 1.32 V and 0 C
+       (row at most 1.5%), core extracted.
