@@ -74,7 +74,7 @@ not built yet, it is on the pending list (``signoff/pending``).
        and is carried by the budget.
      - ``make trim-mismatch`` (10 samples at tt, each at the four supply and
        temperature extremes, see D4): every sample within the row, worst
-       1.12% (doc/trim_mismatch.txt).
+       1.12% (the trim mismatch record).
    * - R8
      - A stopped clock holds the last step's current and rails the output.
      - minor
