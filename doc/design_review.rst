@@ -137,10 +137,14 @@ not built yet, it is on the pending list (``signoff/pending``).
        (about 0.07% each), and a second cascode holds the mirror's drain near
        the N cells' nodes, so the ratio moves at most about 0.04% over the
        supply range (four attempts under ``doc/attempts``). The arrays' own
-       mismatch remains, and a sample can still miss. A P to N ratio trim
-       is the remaining fix.
-     - ``make ramp-mismatch`` (ten samples at tt, 1.2 V and 1.32 V); its
-       record is pending.
+       mismatch remains: with every unit drawn as its own instance, four
+       of ten samples miss at 1.2 V and five at 1.32 V. Open: a P to N ratio
+       trim, set by the production trim from full-scale steps, is the fix
+       not yet built.
+     - ``make ramp-mismatch`` (ten samples at tt, 1.2 V and 1.32 V, core
+       extracted): nominal 0.07 and 0.10 LSB, samples 0.33 to 2.16 LSB and
+       0.34 to 2.19 LSB, the same samples missing at both supplies (the ramp
+       mismatch record); row pending.
    * - D2
      - The switch rails and the bias lines charged from tens of nanoamperes,
        so after power-up the first step was lost and steps stayed 6 to 7
