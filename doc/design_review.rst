@@ -69,7 +69,7 @@ not built yet, it is on the pending list (``signoff/pending``).
    * - R7
      - 2% units put a three-sigma slope error at 1.84%.
      - serious
-     - Units sized for 1% (N 1 µm by 70 µm, P 2.5 µm by 14 µm), the P chain's
+     - Units sized for 1% (N 1 µm by 70 µm, P 2.5 µm by 14 µm, later 22 µm), the P chain's
        mirror and diode for 0.15%. The 1.14% trim step at code 0 has no fix
        and is carried by the budget.
      - ``make trim-mismatch`` (10 samples at tt, each at the four supply and

@@ -231,3 +231,22 @@ the temporary folder under a fixed name and deletes it after loading, so two
 runs of ``layout/elaramp_cells.py`` at once (the clean copy and a fault copy)
 deleted each other's files. Three repeats of the fault stage here failed twice.
 The script now gives the library a temporary folder of its own.
+
+Bit 4's P to N ratio over mismatch
+----------------------------------
+
+The first whole run of the drawn core's configuration on the 176-unit P chain
+missed its row: bit 4's P to N current ratio was 1.155% from 1 at slow,
+mismatch sample 2 (limit 1.06%, 30 samples at tt, slow and fast). The unit
+currents of those samples scattered by 0.63% (N) and 0.77% (P) for one unit
+at tt, within the 1% unit budget, but bit 4's ratio scattered by 0.45% to
+0.50%, against 0.35% from that budget, and the full-scale ratio by about
+0.2%, which is also what makes four to five of ten ramp samples miss 1.0 LSB.
+A trial of the cells bench at slow on ten samples (schematic) with the P
+unit 28 µm long instead of 14 µm halved the P unit's scatter (0.39%) and
+read at most 0.56% for bit 4's ratio, with N units 140 µm long as well
+0.47%. A 28 µm P stack leaves the middle of the stack more than 20 µm from
+the well ties under the rows (latch-up rule, 69 errors), so the P unit
+became 22 µm long, the longest that the rule allows with ties under each
+row, with the vbp diode, the rail feed and the op-amp bias mirror scaled
+with it. The core grew from 21,173 µm² to 26,311 µm².

@@ -27,8 +27,8 @@ LAYERS = {
 # stack's source end for the gate lines, the dummy gate contacts and the first track
 N_STACK = dict(kind="nmos", width=1.0, unit=70.0, cascode=20.0, pitch=1.6,
                unit_line=35.0, cascode_line=75.0, dummy_unit=20.0, dummy_cascode=87.0, track=80.0)
-P_STACK = dict(kind="pmos", width=2.5, unit=14.0, cascode=15.0, pitch=3.1,
-               unit_line=7.0, cascode_line=16.5, dummy_unit=3.5, dummy_cascode=27.5, track=20.5)
+P_STACK = dict(kind="pmos", width=2.5, unit=22.0, cascode=15.0, pitch=3.1,
+               unit_line=11.0, cascode_line=24.5, dummy_unit=5.5, dummy_cascode=35.5, track=28.5)
 TRACK_PITCH = 0.6
 SPARE_TRACK = 6
 
@@ -41,7 +41,7 @@ SWITCH_X = 116.0
 VSS_X, VDDA_X = 136.2, 136.8
 P_NODE_X = [137.6 + TRACK_PITCH * j for j in range(7)]
 P_CENTRE = 177.45
-P_ROWS = {-1: 2.3, 0: 34.7, 1: 67.1}
+P_ROWS = {-1: 2.3, 0: 42.7, 1: 83.1}
 VBP_X, VBPC_X = 214.0, 214.6
 N_SWITCH_BOTTOM, N_SWITCH_PITCH = 2.8, 5.0
 P_SWITCH_BOTTOM, P_SWITCH_PITCH = 52.0, 5.3
@@ -236,8 +236,8 @@ for row, y in P_ROWS.items():
         role = p_role[(row, c)]
         if role == "dummy":
             # dummies of neighbouring rows share a band, so their strap vias stay 0.31 um apart
-            dummy_unit(p_spec, x, y, 1 if c > 0 else -1, y - 1.2, y + 31.3)
-            rect("metal1", x - 0.3, drain_top(p_spec, y), x + 0.3, y + 30.8)
+            dummy_unit(p_spec, x, y, 1 if c > 0 else -1, y - 1.2, y + 39.3)
+            rect("metal1", x - 0.3, drain_top(p_spec, y), x + 0.3, y + 38.8)
             continue
         track = track_of(role)
         active_unit(p_spec, x, y, row_tracks[track])
@@ -258,7 +258,7 @@ for row, y in P_ROWS.items():
             p_track_span[j].append(row_tracks[j])
 
 # well ties: a band under each row, touching its sources, and one over the top row
-p_top = P_ROWS[1] + 31.9
+p_top = P_ROWS[1] + 39.9
 bands = [(y - 1.7, y + 0.23) for y in P_ROWS.values()] + [(p_top - 1.2, p_top)]
 for bottom, band_top in bands:
     place(pcell("ntap1", w="%gu" % round(p_outer[1] - p_outer[0], 3), l="1u"),

@@ -18,7 +18,7 @@ XMmirc mirror_cascode vbnc mirror vss sg13_lv_nmos w=176u l=20u ng=176 as=59.84p
 * and left it above the n units' vds. It is short and its matching does not matter. A unit-sized
 * gate held its line and the mirror's drain moving for tens of microseconds after clear.
 XMmirc2 vbp vbnc2 mirror_cascode vss sg13_lv_nmos w=22u l=2u ng=4 as=7.48p ad=7.48p ps=46.72u pd=46.72u
-XPdio diode vbp vdda vdda sg13_lv_pmos w=440u l=14u ng=176 as=149.6p ad=149.6p ps=999.7u pd=999.7u
+XPdio diode vbp vdda vdda sg13_lv_pmos w=440u l=22u ng=176 as=149.6p ad=149.6p ps=999.7u pd=999.7u
 XPdioc vbp vbpc diode vdda sg13_lv_pmos w=440u l=15u ng=176 as=149.6p ad=149.6p ps=999.7u pd=999.7u
 
 * second cascode gate, about 90 nA
@@ -38,7 +38,8 @@ XPpcr top vbpc vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * op-amp bias, 0.5 uA
 * short gate keeps its gate leakage off vbp, which would pull the p units low
-XPib ibsrc vbp vdda vdda sg13_lv_pmos w=34.2u l=4u ng=12 as=11.63p ad=11.63p ps=76.56u pd=76.56u
+* width scaled with the p unit's w/l (14 um to 22 um long) for the same 0.5 uA
+XPib ibsrc vbp vdda vdda sg13_lv_pmos w=21.76u l=4u ng=6 as=7.4p ad=7.4p ps=48.7u pd=48.7u
 XPibc ibias vbpc ibsrc vdda sg13_lv_pmos w=34.2u l=2u ng=12 as=11.63p ad=11.63p ps=76.56u pd=76.56u
 
 * power-up timer

@@ -6,8 +6,10 @@ XMcas drain vbnc middle vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.
 .ends elaramp_cells_nunit
 
 .subckt elaramp_cells_punit vdda vbp vbpc drain
-* 2.5 um by 14 um, 1% matching; the short gate keeps gate leakage on vbp small
-XPunit middle vbp vdda vdda sg13_lv_pmos w=2.5u l=14u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 2.5 um by 22 um: at 14 um long, bit 4's P to N ratio missed 1.06% in one of 30 mismatch samples;
+* more area and a higher inversion level cut the unit's current scatter. 22 um is the longest
+* stack whose middle stays within 20 um of a well tie (latch-up rule) with ties under each row
+XPunit middle vbp vdda vdda sg13_lv_pmos w=2.5u l=22u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * long cascode, same density as the vbp diode cascode
 XPcas drain vbpc middle vdda sg13_lv_pmos w=2.5u l=15u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 .ends elaramp_cells_punit

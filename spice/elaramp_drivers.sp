@@ -112,7 +112,7 @@ Xp5 vdda vss p_on5 pswitch_on p_sum_gate5 p_dump_gate5 elaramp_drivers_p k=32 lm
 * switch gate levels
 * four units feed a wide diode on each side of vdump, so the n nodes sit near 0.44 V and
 * the p nodes near 0.75 V at every corner and the switches stay saturated over the sum swing
-XPfeed nswitch_on vbp vdda vdda sg13_lv_pmos w=10u l=14u ng=4 as=3.4p ad=3.4p ps=22.72u pd=22.72u
+XPfeed nswitch_on vbp vdda vdda sg13_lv_pmos w=10u l=22u ng=4 as=3.4p ad=3.4p ps=22.72u pd=22.72u
 XMdiode nswitch_on nswitch_on vdump vss sg13_lv_nmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 XPdiode pswitch_on pswitch_on vdump vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 XMfeed pswitch_on vbn vss vss sg13_lv_nmos w=4u l=70u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u

@@ -24,31 +24,43 @@ filter is needed, and the macro draws about 9 µW without its logic.
 
 ## Results
 
-The figures below come from single-bench runs of this revision
-(`signoff sim signoff/elaramp.toml BENCH --corner CORNER`), with every analog
-block as transistors, the differentiator co-simulated from its RTL, and the
+The figures below come from one whole run of `bash .ci/run` on a clean clone
+of commit 33979de (`signoff run signoff/elaramp.toml`, then
+`signoff run signoff/elaramp_cells.toml`), with every analog block as
+transistors, the differentiator co-simulated from its RTL, and the
 current-cell core `elaramp_cells` as extracted from its layout (capacitance
 only). The other blocks are simulated from their schematics with estimated
-wire loads. The whole sign-off run has not been completed on this revision,
-so a figure that is missing here was not measured on it. No figure is from
-the model yet.
+wire loads. No figure is from the model yet. The trim figures at 1.08 V and
+1.32 V are the worst of the four supply and temperature extremes, each
+trimmed once at 1.2 V and 27 C.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Ramp error, settled levels (LSB) | at most 1.0 | 0.069 | 0.170 | 0.075 | ramp |
-| First image, fclk - fout (dBc) | at most -50, stretch -56 | | -58.3 | | tone |
-| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | | | 66.8 | stab |
-| Slope error after trim, 1.32 V and 0 C (%) | at most 1.5 | 0.36 | | 0.31 | trim |
-| Slope error after trim, 1.32 V and 70 C (%) | at most 1.5 | | | 0.04 | trim |
-| Slope error before trim, 1.32 V and 0 C (%) | printed | 0.62 | | 9.98 | trim |
-| Trim code chosen | | 15 | | 26 | trim |
-| Damped-integration corner, at the corner (kHz) | 2 to 6 | | | 4.93 | trim |
+| Ramp error, settled levels (LSB) | at most 1.0 | 0.100 | 0.123 | 0.088 | ramp |
+| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.51 | -58.27 | -58.91 | tone |
+| Leak settling over the record (LSB) | printed | -0.020 | -0.063 | 0.039 | tone |
+| Power during the tone (µW) | at most 25, stretch 12 (tt) | 8.82 | 7.85 | 10.16 | tone |
+| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.1 | 75.0 | 66.8 | stab |
+| Trim code chosen at 1.2 V and 27 C | | 15 | 6 | 26 | trim |
+| Slope error after trim, worst extreme (%) | at most 1.5 | 0.36 | 0.10 | 0.30 | trim |
+| Slope error before trim, worst extreme (%) | printed | 0.73 | 9.70 | 9.99 | trim |
+| Damped-integration corner, at the corner (kHz) | 2 to 6 | 3.33 | 2.49 | 4.93 | trim |
+| Wake-up after the supplies start (µs) | at most 60 | 54.5 | 54.5 | 46.5 | powerup |
+| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.16 | 0.31 | 0.07 | powerup_noclock |
 
-The figures of the drawn core alone come from a whole run of its own
-configuration, `signoff run signoff/elaramp_cells.toml`, on the extracted
-core, made while the bias still had its 44-unit P chain: bit 4's P to N current ratio lies within 0.42% of 1 over ten mismatch
-samples at each corner (limit 1.06%), and the full-scale ratio within 0.994
-to 1.0045.
+The same run judged the drawn core alone in its own configuration: DRC
+clean, LVS match, and bit 4's P to N current ratio over ten mismatch samples
+at each corner between 0.03% and 1.15% from 1, against a limit of 1.06%:
+slow sample 2 misses with 1.155%, so that configuration fails and the run
+ended with a failure (see the design failure notes). The full-scale P to N
+ratio of those samples lies within 0.9963 to 1.0053.
+
+The longer sweeps were run outside CI on ba15a2b, the revision before the
+power-up timer, whose devices are off at the operating point that these
+benches start from: `make crossings` met stab, ramp and trim at all five
+crossings; `make trim-mismatch` kept all ten samples within the slope row
+(worst 1.12%); `make ramp-mismatch` missed 1.0 LSB on four of ten samples at
+1.2 V (worst 2.16 LSB) and five at 1.32 V (worst 2.19 LSB).
 
 The power counts both supply pins, iref times vdd and the power exchanged
 with vcm and vdump, but not yet the logic's own share, which is to come from
@@ -63,7 +75,7 @@ and cascode, each stack with its own middle net), the edge dummies and the
 steering switches. `layout/elaramp_cells.py` draws it from the kit's PCells.
 The N units stand in one row of 67 columns and the P units in three rows of
 23, and every bit's units are placed symmetrically about the centre of their
-array. The drawn core is 214.09 µm by 98.90 µm (21,173 µm²). Its own
+array. The drawn core is 214.09 µm by 122.90 µm (26,311 µm²). Its own
 configuration, `signoff/elaramp_cells.toml`, judges DRC, LVS and the bit 4
 P to N current ratio over ten mismatch samples at each corner.
 `make check-layout` checks that each bit's centroid lies on its array's
