@@ -138,13 +138,15 @@ not built yet, it is on the pending list (``signoff/pending``).
        the N cells' nodes, so the ratio moves at most about 0.04% over the
        supply range (four attempts under ``doc/attempts``). The arrays' own
        mismatch remains: with every unit drawn as its own instance, four
-       of ten samples miss at 1.2 V and five at 1.32 V. Open: a P to N ratio
-       trim, set by the production trim from full-scale steps, is the fix
-       not yet built.
+       of ten samples missed at 1.2 V and five at 1.32 V with 14 µm P
+       units. The P units are now 22 µm long (design failure notes), and the
+       record is to be rerun. Open: a P to N ratio trim, set by the
+       production trim from full-scale steps, is the further fix, not yet
+       built.
      - ``make ramp-mismatch`` (ten samples at tt, 1.2 V and 1.32 V, core
-       extracted): nominal 0.07 and 0.10 LSB, samples 0.33 to 2.16 LSB and
-       0.34 to 2.19 LSB, the same samples missing at both supplies (the ramp
-       mismatch record); row pending.
+       extracted, 14 µm P units): nominal 0.07 and 0.10 LSB, samples 0.33 to
+       2.16 LSB and 0.34 to 2.19 LSB, the same samples missing at both
+       supplies (the ramp mismatch record); row pending.
    * - D2
      - The switch rails and the bias lines charged from tens of nanoamperes,
        so after power-up the first step was lost and steps stayed 6 to 7

@@ -55,9 +55,9 @@ slow sample 2 misses with 1.155%, so that configuration fails and the run
 ended with a failure (see the design failure notes). The full-scale P to N
 ratio of those samples lies within 0.9963 to 1.0053.
 
-The longer sweeps were run outside CI on ba15a2b, the revision before the
-power-up timer, whose devices are off at the operating point that these
-benches start from: `make crossings` met stab, ramp and trim at all five
+The longer sweeps were run outside CI on ba15a2b, before the power-up timer
+(whose devices are off at the operating point that these benches start from)
+and before the P units grew from 14 µm to 22 µm, so they are to be rerun: `make crossings` met stab, ramp and trim at all five
 crossings; `make trim-mismatch` kept all ten samples within the slope row
 (worst 1.12%); `make ramp-mismatch` missed 1.0 LSB on four of ten samples at
 1.2 V (worst 2.16 LSB) and five at 1.32 V (worst 2.19 LSB).
