@@ -25,35 +25,35 @@ filter is needed, and the macro draws about 9 µW without its logic.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` on a clean clone
-of commit 33979de (`signoff run signoff/elaramp.toml`, then
+of commit e9a9f07 (`signoff run signoff/elaramp.toml`, then
 `signoff run signoff/elaramp_cells.toml`), with every analog block as
 transistors, the differentiator co-simulated from its RTL, and the
 current-cell core `elaramp_cells` as extracted from its layout (capacitance
 only). The other blocks are simulated from their schematics with estimated
-wire loads. No figure is from the model yet. The trim figures at 1.08 V and
-1.32 V are the worst of the four supply and temperature extremes, each
-trimmed once at 1.2 V and 27 C.
+wire loads. No figure is from the model yet. The slope figures are the worst
+of the four supply and temperature extremes, each trimmed once at 1.2 V and
+27 C.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Ramp error, settled levels (LSB) | at most 1.0 | 0.100 | 0.123 | 0.088 | ramp |
-| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.51 | -58.27 | -58.91 | tone |
-| Leak settling over the record (LSB) | printed | -0.020 | -0.063 | 0.039 | tone |
-| Power during the tone (µW) | at most 25, stretch 12 (tt) | 8.82 | 7.85 | 10.16 | tone |
-| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.1 | 75.0 | 66.8 | stab |
+| Ramp error, settled levels (LSB) | at most 1.0 | 0.304 | 0.074 | 0.396 | ramp |
+| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.57 | -58.30 | -59.02 | tone |
+| Leak settling over the record (LSB) | printed | 0.018 | -0.036 | 0.116 | tone |
+| Power during the tone (µW) | at most 25, stretch 12 (tt) | 8.74 | 7.79 | 10.05 | tone |
+| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.0 | 74.9 | 66.7 | stab |
 | Trim code chosen at 1.2 V and 27 C | | 15 | 6 | 26 | trim |
-| Slope error after trim, worst extreme (%) | at most 1.5 | 0.36 | 0.10 | 0.30 | trim |
-| Slope error before trim, worst extreme (%) | printed | 0.73 | 9.70 | 9.99 | trim |
+| Slope error after trim, worst extreme (%) | at most 1.5 | 0.36 | 0.09 | 0.32 | trim |
+| Slope error before trim, worst extreme (%) | printed | 0.77 | 9.69 | 10.00 | trim |
 | Damped-integration corner, at the corner (kHz) | 2 to 6 | 3.33 | 2.49 | 4.93 | trim |
 | Wake-up after the supplies start (µs) | at most 60 | 54.5 | 54.5 | 46.5 | powerup |
-| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.16 | 0.31 | 0.07 | powerup_noclock |
+| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.17 | 0.34 | 0.08 | powerup_noclock |
 
 The same run judged the drawn core alone in its own configuration: DRC
-clean, LVS match, and bit 4's P to N current ratio over ten mismatch samples
-at each corner between 0.03% and 1.15% from 1, against a limit of 1.06%:
-slow sample 2 misses with 1.155%, so that configuration fails and the run
-ended with a failure (see the design failure notes). The full-scale P to N
-ratio of those samples lies within 0.9963 to 1.0053.
+clean, LVS match, and bit 4's P to N current ratio within 0.61% of 1 over
+ten mismatch samples at each corner (limit 1.06%, worst at slow, sample 2).
+The full-scale P to N ratio of those samples lies within 0.9963 to 1.0046.
+The longer P units moved the systematic P to N ratio: the ramp error at tt
+is 0.30 LSB against 0.10 LSB with 14 µm units.
 
 The longer sweeps were run outside CI on ba15a2b, before the power-up timer
 (whose devices are off at the operating point that these benches start from)
