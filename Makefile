@@ -31,6 +31,7 @@ clean:
 	rm -rf build
 
 # records of the fixed-seed mismatch samples at tt, kept in doc/ with their misses
+# The two supplies of ramp-mismatch run at once, JOBS runs each.
 # A target fails when a run leaves no figure.
 SAMPLES ?= 10
 JOBS ?= 3
@@ -38,10 +39,10 @@ JOBS ?= 3
 ramp-mismatch: all deps
 	rm -rf build/ramp_mismatch && mkdir -p build/ramp_mismatch
 	for vdd in 1.2 1.32; do \
-	  $(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples $(SAMPLES) --at vdd=$$vdd -j $(JOBS) \
+	  ( $(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples $(SAMPLES) --at vdd=$$vdd -j $(JOBS) \
 	    --out build/ramp_mismatch/vdd_$$vdd > build/ramp_mismatch/vdd_$$vdd.log 2>&1; \
-	  echo "exit status $$?" >> build/ramp_mismatch/vdd_$$vdd.log; \
-	done
+	  echo "exit status $$?" >> build/ramp_mismatch/vdd_$$vdd.log ) & \
+	done; wait
 	$(PYTHON) bench/records.py ramp --samples $(SAMPLES) build/ramp_mismatch/vdd_1.2 \
 	  build/ramp_mismatch/vdd_1.32 > doc/ramp_mismatch.txt; \
 	  status=$$?; cat doc/ramp_mismatch.txt; exit $$status
