@@ -81,7 +81,8 @@ not built yet, it is on the pending list (``signoff/pending``).
      - Operating rules in the README (see C2 for the number of edges).
      - ``powerup_noclock`` bench, row power_up_no_clock: supplies from zero,
        rst_n low and no clock for 20 µs, then clocks; the output stays
-       within 0.31 mV of vcm at tt, slow and fast (core extracted).
+       within 0.34 mV of vcm at tt, slow and fast (core extracted, CI run
+       on e9a9f07).
    * - R9
      - The power table omitted the logic and double-counted the array.
      - minor
@@ -158,7 +159,8 @@ not built yet, it is on the pending list (``signoff/pending``).
        slope row at fast, 1.32 V and 0 C (3.28%). They now act on ``start``,
        a power-up timer's pulse from the supplies' rise until ``clear`` first
        falls: wake-up 54.5, 54.5 and 46.5 µs at tt, slow and fast with the
-       core extracted, and the trim at fast, 1.32 V and 0 C reads 0.30%.
+       core extracted, and the slope row holds at every extreme (worst
+       0.36% at tt; CI run on e9a9f07).
        rst_n's rule in the README's operating rules.
      - ``powerup`` bench, row wake_up, at every corner.
    * - D3

@@ -59,9 +59,11 @@ fails.
 Results
 -------
 
-The runs with the power-up timer are ``signoff sim signoff/elaramp.toml
-powerup --corner CORNER`` on the macro with the array's core extracted
-(capacitance only) and the other blocks as schematic.
+The figures are from the whole CI run on e9a9f07 (``bash .ci/run``, the
+``powerup`` bench at each corner), on the macro with the array's core
+extracted (capacitance only), 22 µm P units, and the other blocks as
+schematic. Single runs of the same bench with 14 µm P units read the same
+wake-up times.
 
 .. list-table::
    :header-rows: 1
@@ -76,12 +78,16 @@ powerup --corner CORNER`` on the macro with the array's core extracted
      - 54.5
      - 46.5
    * - Error of the first step (+63) (LSB)
-     - -8.60
-     - -14.58
-     - -3.83
+     - -8.69
+     - 5.35
+     - -3.85
+   * - Worst error before the wake-up (LSB)
+     - 8.69
+     - 9.38
+     - 3.85
    * - Worst error from the wake-up on (LSB)
-     - 0.47
-     - 0.68
+     - 0.45
+     - 0.72
      - 0.55
 
 The wake-up is read at the bench's step instants, one every 8 µs, so a
@@ -112,8 +118,8 @@ without a clock edge. The ``powerup_noclock`` bench
 20.5 µs, rst_n rises at 32 µs, and the code stays at mid-code with the leak
 off. It reads the output against vcm just before the release and eight
 clocks after clear. Row power_up_no_clock holds both within 1.1 mV (1 LSB).
-Runs: ``signoff sim signoff/elaramp.toml powerup_noclock --corner CORNER``,
-core extracted, other blocks schematic.
+Figures from the whole CI run on e9a9f07, core extracted, other blocks
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -124,12 +130,12 @@ core extracted, other blocks schematic.
      - slow
      - fast
    * - Output minus vcm in reset (mV)
-     - -0.158
-     - -0.307
-     - -0.072
+     - -0.168
+     - -0.343
+     - -0.075
    * - Output minus vcm after clear (mV)
-     - -0.073
-     - -0.106
+     - -0.075
+     - -0.109
      - -0.064
 
 Operating rule
@@ -139,7 +145,7 @@ At power-up, ``rst_n`` stays low with ``clk`` running until the supplies and
 iref are valid, which the bench reaches 2 µs before ``rst_n`` rises (supplies
 and iref from zero over 10 µs, ``rst_n`` at 12 µs). Steps are within 1 LSB
 from 54.5 µs after the supplies start (46.5 µs at fast); a step before that
-is delivered short, by up to 14.6 LSB for the first full step at slow. A
+is off by up to 9.4 LSB (the second full step at slow). A
 microcontroller DAC often wakes in about 10 µs; this one needs about 55 µs.
 Supplies that take longer than 10 µs to rise were not run: the timer's pulse
 may then end before the supplies are valid.
