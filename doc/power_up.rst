@@ -98,7 +98,7 @@ not wake within 150.75 µs at tt or slow (vbpc rode up with the supply to
 about 0.35 V above its level, where only the 22 nA branch pulls it down, the
 P cascodes stayed off and the op-amp was starved).
 
-What sets the wake-up was read from one run at tt with the bias lines saved
+What sets the wake-up was read from one run at tt with 14 µm P units and the bias lines saved
 (the same deck with more saved nodes): the timer ended ``start`` at 20 µs,
 before ``clear`` fell. vbn was then 9 mV under its final level, 4.0 mV at
 30 µs, 1.7 mV at 40 µs and 0.7 mV at 50 µs, settling through the reference
