@@ -140,14 +140,14 @@ not built yet, it is on the pending list (``signoff/pending``).
        supply range (four attempts under ``doc/attempts``). The arrays' own
        mismatch remains: with every unit drawn as its own instance, four
        of ten samples missed at 1.2 V and five at 1.32 V with 14 µm P
-       units. The P units are now 22 µm long (design failure notes), and the
-       record is to be rerun. Open: a P to N ratio trim, set by the
-       production trim from full-scale steps, is the further fix, not yet
-       built.
+       units. With the P units 22 µm long (design failure notes) two
+       samples miss at 1.2 V (1.006 and 1.010 LSB) and one at 1.32 V
+       (1.097 LSB). Open: a P to N ratio trim, set by the production trim
+       from full-scale steps, is the further fix, not yet built.
      - ``make ramp-mismatch`` (ten samples at tt, 1.2 V and 1.32 V, core
-       extracted, 14 µm P units): nominal 0.07 and 0.10 LSB, samples 0.33 to
-       2.16 LSB and 0.34 to 2.19 LSB, the same samples missing at both
-       supplies (the ramp mismatch record); row pending.
+       extracted, 22 µm P units): nominal 0.30 and 0.14 LSB, samples 0.15
+       to 1.01 LSB and 0.12 to 1.10 LSB (the ramp mismatch record); with
+       14 µm units 0.33 to 2.16 and 0.34 to 2.19 LSB; row pending.
    * - D2
      - The switch rails and the bias lines charged from tens of nanoamperes,
        so after power-up the first step was lost and steps stayed 6 to 7

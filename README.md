@@ -55,12 +55,13 @@ The full-scale P to N ratio of those samples lies within 0.9963 to 1.0046.
 The longer P units moved the systematic P to N ratio: the ramp error at tt
 is 0.30 LSB against 0.10 LSB with 14 µm units.
 
-The longer sweeps were run outside CI on ba15a2b, before the power-up timer
-(whose devices are off at the operating point that these benches start from)
-and before the P units grew from 14 µm to 22 µm, so they are to be rerun: `make crossings` met stab, ramp and trim at all five
-crossings; `make trim-mismatch` kept all ten samples within the slope row
-(worst 1.12%); `make ramp-mismatch` missed 1.0 LSB on four of ten samples at
-1.2 V (worst 2.16 LSB) and five at 1.32 V (worst 2.19 LSB).
+`make ramp-mismatch` on this revision (22 µm P units, core extracted) misses
+1.0 LSB on two of ten samples at 1.2 V (1.006 and 1.010 LSB) and one at
+1.32 V (1.097 LSB); with 14 µm units four and five samples missed, worst
+2.19 LSB. `make crossings` and `make trim-mismatch` were run on ba15a2b,
+before the power-up timer and with 14 µm P units, and are to be rerun:
+stab, ramp and trim met at all five crossings, and all ten trim samples
+stayed within the slope row (worst 1.12%).
 
 The power counts both supply pins, iref times vdd and the power exchanged
 with vcm and vdump, but not yet the logic's own share, which is to come from
