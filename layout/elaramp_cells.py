@@ -41,7 +41,9 @@ SWITCH_X = 116.0
 VSS_X, VDDA_X = 136.2, 136.8
 P_NODE_X = [137.6 + TRACK_PITCH * j for j in range(7)]
 P_CENTRE = 177.45
-P_ROWS = {-1: 2.3, 0: 42.7, 1: 83.1}
+# a row holds a stack, its drain strip and the well-tie band under the next row
+P_ROW_PITCH = P_STACK["unit"] + P_STACK["cascode"] + 3.4
+P_ROWS = {row: 2.3 + P_ROW_PITCH * (row + 1) for row in (-1, 0, 1)}
 VBP_X, VBPC_X = 214.0, 214.6
 N_SWITCH_BOTTOM, N_SWITCH_PITCH = 2.8, 5.0
 P_SWITCH_BOTTOM, P_SWITCH_PITCH = 52.0, 5.3
@@ -236,8 +238,8 @@ for row, y in P_ROWS.items():
         role = p_role[(row, c)]
         if role == "dummy":
             # dummies of neighbouring rows share a band, so their strap vias stay 0.31 um apart
-            dummy_unit(p_spec, x, y, 1 if c > 0 else -1, y - 1.2, y + 39.3)
-            rect("metal1", x - 0.3, drain_top(p_spec, y), x + 0.3, y + 38.8)
+            dummy_unit(p_spec, x, y, 1 if c > 0 else -1, y - 1.2, drain_top(p_spec, y) + 1.47)
+            rect("metal1", x - 0.3, drain_top(p_spec, y), x + 0.3, drain_top(p_spec, y) + 0.97)
             continue
         track = track_of(role)
         active_unit(p_spec, x, y, row_tracks[track])
@@ -258,7 +260,7 @@ for row, y in P_ROWS.items():
             p_track_span[j].append(row_tracks[j])
 
 # well ties: a band under each row, touching its sources, and one over the top row
-p_top = P_ROWS[1] + 39.9
+p_top = drain_top(p_spec, P_ROWS[1]) + 2.07
 bands = [(y - 1.7, y + 0.23) for y in P_ROWS.values()] + [(p_top - 1.2, p_top)]
 for bottom, band_top in bands:
     place(pcell("ntap1", w="%gu" % round(p_outer[1] - p_outer[0], 3), l="1u"),
