@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from elaramp.stimulus import pin_sources  # noqa: E402
-from elaramp.waveform import read_table  # noqa: E402
+from elaramp.waveform import FIRST_EDGE, read_table  # noqa: E402
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -22,6 +22,7 @@ RAMPED = {
 }
 
 
+# the fixture's clock line, its delay being FIRST_EDGE
 CLOCK = "Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)"
 
 
@@ -58,7 +59,7 @@ def delayed_clock(folder, delay):
     text = fixture.read_text()
     if text.count(CLOCK) != 1:
         raise SimulationError(f"bench/fixture.sp has no single line '{CLOCK}' to delay")
-    fixture.write_text(text.replace(CLOCK, CLOCK.replace("0.5u", f"{0.5e-6 + delay:.6g}")))
+    fixture.write_text(text.replace(CLOCK, CLOCK.replace("0.5u", f"{FIRST_EDGE + delay:.6g}")))
 
 
 def ramped_sources(folder, ramp):
@@ -81,8 +82,8 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
     """Runs the macro in its bench fixture through a code sequence.
 
     vdd and temp, when given, replace the corner's own, supply_ramp starts
-    the supplies from zero, and clock_delay holds the clock back. step is the transient's print step, which also
-    caps its time step. Returns the time axis and one array for each saved
+    the supplies from zero, and clock_delay holds the clock back. step is the
+    transient's print step, which also caps its time step. Returns the time axis and one array for each saved
     vector.
     """
     folder = run_folder(supply_ramp, clock_delay)
