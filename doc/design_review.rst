@@ -74,7 +74,8 @@ not built yet, it is on the pending list (``signoff/pending``).
        and is carried by the budget.
      - ``make trim-mismatch`` (10 samples at tt, each at the four supply and
        temperature extremes, see D4): every sample within the row, worst
-       1.12% (the trim mismatch record).
+       1.12% (the trim mismatch record, core extracted, made on ba15a2b with
+       14 µm P units; to be rerun).
    * - R8
      - A stopped clock holds the last step's current and rails the output.
      - minor
@@ -179,4 +180,5 @@ not built yet, it is on the pending list (``signoff/pending``).
      - ``make trim-mismatch`` trims each sample once at 1.2 V and 27 C and
        measures its slopes at the four supply and temperature extremes.
      - ``make trim-mismatch``: ten samples, worst 1.12% at 1.32 V and 0 C
-       (row at most 1.5%), core extracted.
+       (row at most 1.5%), core extracted, made on ba15a2b with 14 µm P
+       units; to be rerun.

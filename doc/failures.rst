@@ -250,6 +250,6 @@ the well ties under the rows (latch-up rule, 69 errors), so the P unit
 became 22 µm long, the longest that the rule allows with ties under each
 row, with the vbp diode, the rail feed and the op-amp bias mirror scaled
 with it. The core grew from 21,173 µm² to 26,311 µm². The next whole run
-(.ci/run on e9a9f07) read at most 0.61% for bit 4's ratio over the 30
+(.ci/run on e9a9f07, core extracted) read at most 0.61% for bit 4's ratio over the 30
 samples, and the ramp at tt 0.30 LSB instead of 0.10 LSB, because the
 systematic P to N ratio moved with the unit's length.

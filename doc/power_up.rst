@@ -14,8 +14,10 @@ until ``clear`` first falls, and never again. Its node ``armed`` sits on a
 1.9 pF capacitor, charged by two long PMOS devices in series at a few
 nanoamperes, and the first fall of ``clear`` pulls it to vdda at once; an
 inverter gives ``start``. If ``rst_n`` stays low, the timer ends the pulse by
-itself 15 µs to 31 µs after the supplies start (timer alone, tt, ss and ff at
-the supply and temperature extremes, supplies over 10 µs). At the operating
+itself 15 µs to 31 µs after the supplies start (a trial deck of the timer
+alone, schematic, not kept in the project, at tt, ss and ff at the supply
+and temperature extremes, supplies over 10 µs; its first inverter was 1 µm
+long, against 2 µm in the circuit). At the operating
 point of every other bench ``armed`` is at vdda, so ``start`` is low there.
 
 While ``start`` is high, the drivers precharge the two switch rails at about

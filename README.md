@@ -132,8 +132,9 @@ over 10 µs and `rst_n` at 12 µs. A power-up timer in the bias block drives
 the start-up devices from the supplies' rise until `clear` first falls, and
 never in a later reset. Full steps are then within 1 LSB from 54.5 µs after
 the supplies start at tt and slow and from 46.5 µs at fast (powerup bench,
-array core extracted); a step before that is off by up to 9.4 LSB. The circuit needs about 55 µs to wake, where a microcontroller DAC
-often wakes in about 10 µs. Supplies slower than 10 µs were not run.
+array core extracted, CI run on e9a9f07); a step before that is off by up
+to 9.4 LSB. The circuit needs about 55 µs to wake, where a microcontroller
+DAC often wakes in about 10 µs. Supplies slower than 10 µs were not run.
 
 The code must stay constant for at least six rising edges of `clk` before the
 clock is stopped, because a stopped clock holds the last registered step and
