@@ -20,12 +20,20 @@ EXTREMES = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0, 70)]
 
 steps = trim_sequence()
 
+# runs at the same supply, temperature and code are made once
+waveforms = {}
+
 
 def tester(vdd=None, temp=None, label="run"):
+    conditions = (float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd,
+                  float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp)
+
     def measure(code):
-        time, (out,) = simulate(f"trim_{label}_code{code}", steps, stop_time(steps), ["v(out)"],
-                                trim_code=code, leak_on=0, vdd=vdd, temp=temp, step=STEP)
-        return time, out
+        if (conditions, code) not in waveforms:
+            time, (out,) = simulate(f"trim_{label}_code{code}", steps, stop_time(steps), ["v(out)"],
+                                    trim_code=code, leak_on=0, vdd=vdd, temp=temp, step=STEP)
+            waveforms[conditions, code] = time, out
+        return waveforms[conditions, code]
     return measure
 
 
