@@ -74,8 +74,8 @@ not built yet, it is on the pending list (``signoff/pending``).
        and is carried by the budget.
      - ``make trim-mismatch`` (10 samples at tt, each at the four supply and
        temperature extremes, see D4): every sample within the row, worst
-       1.12% (the trim mismatch record, core extracted, made on ba15a2b with
-       14 µm P units; to be rerun).
+       0.54% (the trim mismatch record, core extracted, 22 µm P units, made
+       on fb2b16d).
    * - R8
      - A stopped clock holds the last step's current and rails the output.
      - minor
@@ -179,6 +179,6 @@ not built yet, it is on the pending list (``signoff/pending``).
      - serious
      - ``make trim-mismatch`` trims each sample once at 1.2 V and 27 C and
        measures its slopes at the four supply and temperature extremes.
-     - ``make trim-mismatch``: ten samples, worst 1.12% at 1.32 V and 0 C
-       (row at most 1.5%), core extracted, made on ba15a2b with 14 µm P
-       units; to be rerun.
+     - ``make trim-mismatch``: ten samples, worst 0.54% at 1.08 V and 70 C
+       (sample 3, row at most 1.5%), core extracted, 22 µm P units, made on
+       fb2b16d. With 14 µm P units the worst was 1.12%.

@@ -58,10 +58,12 @@ is 0.30 LSB against 0.10 LSB with 14 µm units.
 `make ramp-mismatch` on this revision (22 µm P units, core extracted) misses
 1.0 LSB on two of ten samples at 1.2 V (1.006 and 1.010 LSB) and one at
 1.32 V (1.097 LSB); with 14 µm units four and five samples missed, worst
-2.19 LSB. `make crossings` and `make trim-mismatch` were run on ba15a2b,
-before the power-up timer and with 14 µm P units, and are to be rerun:
-stab, ramp and trim met at all five crossings, and all ten trim samples
-stayed within the slope row (worst 1.12%).
+2.19 LSB. These three misses stay on the pending list. `make trim-mismatch`
+on fb2b16d (the same circuit, core extracted) kept all ten samples within
+the slope row at the four supply and temperature extremes, worst 0.54%
+(sample 3 at 1.08 V and 70 C). `make crossings` on fb2b16d met stab, ramp
+and trim at all five crossings. The smallest margin there is the ramp at
+fast, 1.08 V and 70 C (0.74 LSB).
 
 The power counts both supply pins, iref times vdd and the power exchanged
 with vcm and vdump, but not yet the logic's own share, which is to come from
