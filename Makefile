@@ -21,19 +21,11 @@ test: all deps check-layout
 tone: all deps
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
-# every configuration in signoff/ at once, each with its own verdict and log
-# The drawn core's configuration fills the cores that the long tone runs leave idle.
-SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
+# every configuration in signoff/, each with its own verdict; the first failure stops it
 signoff: all deps
-	mkdir -p build
-	status=0; pids=""; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(SIGNOFF_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
-	exit $$status
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -99,8 +99,7 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, `signoff run` on each configuration
-in `signoff/`. The configurations run at the same time, and their outputs are
-printed when both have ended (logs in `build/`). `make layout` draws the core into `build/layout/`.
+in `signoff/`. `make layout` draws the core into `build/layout/`.
 `make ramp-mismatch`, `make trim-mismatch` and `make crossings` run the
 longer sweeps outside CI and write their records to `doc/`.
 The project needs the `signoff` tool, ngspice 45 with d_cosim and Icarus
