@@ -25,7 +25,7 @@ filter is needed, and the macro draws about 9 µW without its logic.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` on a clean clone
-of commit e9a9f07 (`signoff run signoff/elaramp.toml`, then
+of commit 6ceee1a (`signoff run signoff/elaramp.toml`, then
 `signoff run signoff/elaramp_cells.toml`), with every analog block as
 transistors, the differentiator co-simulated from its RTL, and the
 current-cell core `elaramp_cells` as extracted from its layout (capacitance
