@@ -61,8 +61,8 @@ is 0.30 LSB against 0.10 LSB with 14 µm units.
 2.19 LSB. These three misses stay on the pending list. `make trim-mismatch`
 on fb2b16d (the same circuit, core extracted) kept all ten samples within
 the slope row at the four supply and temperature extremes, worst 0.54%
-(sample 3 at 1.08 V and 70 C). `make crossings` on fb2b16d met stab, ramp
-and trim at all five crossings. The smallest margin there is the ramp at
+(sample 3 at 1.08 V and 70 C). `make crossings` on fb2b16d (core extracted)
+met stab, ramp and trim at all five crossings. The smallest margin there is the ramp at
 fast, 1.08 V and 70 C (0.74 LSB).
 
 The power counts both supply pins, iref times vdd and the power exchanged
