@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG = signoff/elaramp.toml
 
-.PHONY: all deps test tone signoff ramp-mismatch trim-mismatch crossings clean layout layout-png check-layout
+.PHONY: all deps test tone signoff ramp-mismatch trim-mismatch crossings clean layout layout-png check-layout check-model
 
 all: build/elaramp_diff.vvp layout
 
@@ -17,6 +17,10 @@ deps:
 test: all deps check-layout
 	$(PYTHON) bench/make_cases.py --check
 	cd python && $(PYTHON) -m pytest -q tests
+
+# the model against the loop equations that its parameters are fitted to
+check-model: deps
+	cd python && $(PYTHON) -m pytest -q tests/test_model.py
 
 tone: all deps
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt

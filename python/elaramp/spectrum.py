@@ -47,3 +47,32 @@ def resample(time, volts, start, stop, count):
         raise MeasurementError("record does not cover the requested window")
     grid = start + (stop - start) * np.arange(count) / count
     return np.interp(grid, time, np.asarray(volts, dtype=float))
+
+
+def sndr(samples, tone_periods, points_per_clock):
+    """Tone power over every other bin from bin 1 to the bin at fclk/2, in dB.
+
+    The record is coherent and taken without a window, points_per_clock
+    samples a clock. DC and everything above fclk/2 are left out.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if int(points_per_clock) != points_per_clock or points_per_clock < 1:
+        raise MeasurementError("points_per_clock must be a positive whole number")
+    amplitudes(samples)
+    if samples.size % points_per_clock:
+        raise MeasurementError("record does not hold a whole number of clocks")
+    record_clocks = samples.size // points_per_clock
+    last_bin = record_clocks // 2
+    if not 0 < tone_periods < last_bin:
+        raise MeasurementError("the tone must lie between DC and half the clock")
+
+    # the bin at half the sample rate has no mirror, so it counts once
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:(samples.size + 1) // 2] *= 2
+    tone = power[tone_periods]
+    rest = power[1:last_bin + 1].sum() - tone
+    if tone <= 0:
+        raise MeasurementError("no tone in the record")
+    if rest <= 0:
+        raise MeasurementError("no noise or distortion in the record")
+    return float(10 * np.log10(tone / rest))

@@ -1,0 +1,116 @@
+import math
+
+import numpy as np
+import pytest
+
+from elaramp.blocks import (BITS, PULSE_SPACING, PULSE_WIDTH, bit_cells, passives, pulse_start,
+                            read_loop)
+from elaramp.waveform import MeasurementError
+
+UNIT = 11e-9
+DELAY = 0.3e-9
+TAU = 5e-9
+
+
+def array_run(currents, charges=None, baseline=2e-12):
+    """Current into sum for one-clock pulses of each bit, first-order edges, N negative."""
+    charges = charges or {}
+    time = np.linspace(0, pulse_start("p", BITS - 1) + PULSE_SPACING, 400001)
+    current = np.full_like(time, baseline)
+    for side, sign in (("n", -1.0), ("p", 1.0)):
+        for bit in range(BITS):
+            start = pulse_start(side, bit)
+            level = currents[f"{side}_{bit}"]
+            rise = np.clip(time - start - DELAY, 0, None)
+            fall = np.clip(time - start - PULSE_WIDTH - DELAY, 0, None)
+            current += sign * level * ((1 - np.exp(-rise / TAU)) * (rise > 0) - (1 - np.exp(-fall / TAU)) * (fall > 0))
+            charge = charges.get(f"{side}_{bit}", 0.0)
+            if charge:
+                spike = (time > start + 20e-9) & (time < start + 30e-9)
+                current[spike] += sign * charge / 10e-9
+    return time, current
+
+
+def binary(unit=UNIT):
+    return {f"{side}_{bit}": unit * 2 ** bit for side in "np" for bit in range(BITS)}
+
+
+def test_bit_cells_known_currents_delays_and_charges():
+    currents = binary()
+    currents["p_3"] *= 1.02
+    time, current = array_run(currents, {"n_5": 1e-16})
+    cells = bit_cells(time, current)
+    for side in "np":
+        for bit in range(BITS):
+            assert cells[f"{side}_current_{bit}"] == pytest.approx(currents[f"{side}_{bit}"], rel=1e-4)
+            # 50 % of a first-order edge lands ln 2 time constants after its start
+            assert cells[f"{side}_delay_{bit}"] == pytest.approx(DELAY + TAU * math.log(2), abs=0.2e-9)
+    assert cells["n_charge_5"] == pytest.approx(1e-16, rel=0.05)
+    assert abs(cells["p_charge_2"]) < 2e-18
+
+
+def test_bit_cells_catch_a_half_bit():
+    currents = binary()
+    currents["n_3"] /= 2
+    cells = bit_cells(*array_run(currents))
+    assert cells["n_current_3"] == pytest.approx(4 * UNIT, rel=1e-4)
+
+
+def test_bit_cells_fail_on_a_swapped_sign():
+    currents = binary()
+    time, current = array_run(currents)
+    start = pulse_start("p", 2)
+    window = (time > start - 0.1e-6) & (time < start + PULSE_SPACING - 0.1e-6)
+    current[window] = -current[window] + 2 * 2e-12
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        bit_cells(time, current)
+
+
+def test_bit_cells_fail_on_short_or_garbled_runs():
+    time, current = array_run(binary())
+    with pytest.raises(MeasurementError):
+        bit_cells(time[: time.size // 2], current[: time.size // 2])
+    current[1000] = np.nan
+    with pytest.raises(MeasurementError):
+        bit_cells(time, current)
+
+
+PASSIVES_LOG = """
+open_real = 1.95927E-13
+open_imag = 6.31373E-08
+leak_real = 2.08335E-07
+clear_real = 0.000148912
+"""
+
+
+def test_passives_known_answer():
+    values = passives(PASSIVES_LOG)
+    assert values["capacitance"] == pytest.approx(6.31373e-8 / (2 * math.pi * 1e3))
+    assert values["leak_conductance"] == pytest.approx(2.08335e-7 - 1.95927e-13)
+    assert values["clear_conductance"] == pytest.approx(1.48912e-4, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", [
+    PASSIVES_LOG.replace("open_imag = 6.31373E-08", ""),
+    PASSIVES_LOG.replace("6.31373E-08", "6.31373E-08x"),
+    PASSIVES_LOG + "leak_real = 2e-7\n",
+    PASSIVES_LOG.replace("6.31373E-08", "-6.31373E-08"),
+])
+def test_passives_fail_on_missing_garbled_or_negative(text):
+    with pytest.raises(MeasurementError):
+        passives(text)
+
+
+def test_read_loop(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("100 -4.8e6 1e5 100 1.6e3 1.2e3\n200 -4.7e6 2e5 200 1.5e3 1.3e3\n")
+    frequency, out, sum_node = read_loop(path)
+    assert frequency.tolist() == [100, 200]
+    assert out[1] == pytest.approx(-4.7e6 + 2e5j)
+    assert sum_node[0] == pytest.approx(1.6e3 + 1.2e3j)
+    path.write_text("100 -4.8e6 1e5 150 1.6e3 1.2e3\n200 -4.7e6 2e5 200 1.5e3 1.3e3\n")
+    with pytest.raises(MeasurementError):
+        read_loop(path)
+    path.write_text("100 -4.8e6 1e5\n")
+    with pytest.raises(MeasurementError):
+        read_loop(path)
