@@ -6,6 +6,9 @@ slope is the settled change over 64 codes. The capacitor code is set from the
 mean of the two slopes, and the slopes are measured again at that code.
 """
 
+import argparse
+import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -99,3 +102,97 @@ def trim(measure, start_code=NOMINAL_CODE):
     code = code_for(untrimmed, start_code)
     trimmed = slopes_from_levels(waveform_levels(measure(code)))
     return TrimResult(code, untrimmed, trimmed)
+
+
+def read_measurement(path):
+    """Code and settled levels of one tester measurement file.
+
+    The file holds a line "code N" and a line "levels START TOP END" in volts,
+    in either order. Blank lines and text after "#" are ignored.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: unreadable measurement ({error})") from error
+
+    fields = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        if key not in ("code", "levels"):
+            raise MeasurementError(f"{path}:{number}: unknown line {line.strip()!r}")
+        if key in fields:
+            raise MeasurementError(f"{path}:{number}: second {key} line")
+        fields[key] = (number, values)
+
+    for key in ("code", "levels"):
+        if key not in fields:
+            raise MeasurementError(f"{path}: no {key} line")
+
+    number, values = fields["code"]
+    if len(values) != 1 or not values[0].isdigit() or not 0 <= int(values[0]) < CODES:
+        raise MeasurementError(f"{path}:{number}: code must be one integer from 0 to {CODES - 1}, got {values}")
+    code = int(values[0])
+
+    number, values = fields["levels"]
+    if len(values) != 3:
+        raise MeasurementError(f"{path}:{number}: expected three levels, got {len(values)}")
+    try:
+        levels = [float(value) for value in values]
+    except ValueError as error:
+        raise MeasurementError(f"{path}:{number}: unparsable level ({error})") from error
+    if not all(math.isfinite(level) for level in levels):
+        raise MeasurementError(f"{path}:{number}: levels must be finite, got {values}")
+    return code, levels
+
+
+def measured_slopes(path, expected_code=None):
+    code, levels = read_measurement(path)
+    if expected_code is not None and code != expected_code:
+        raise MeasurementError(f"{path}: measured at code {code}, the chosen code is {expected_code}")
+    try:
+        return code, slopes_from_levels(levels)
+    except TrimError as error:
+        raise TrimError(f"{path}: {error}") from error
+
+
+def slope_errors(slopes):
+    return [(slope / TARGET_SLOPE - 1) * 100 for slope in (slopes.rising, slopes.falling)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m elaramp.trim",
+        description="Capacitor code of one part from its tester measurements.",
+        epilog="Exit status: 0 trimmed, 1 the part cannot be trimmed, 2 a measurement cannot be read.")
+    parser.add_argument("--start", required=True, metavar="FILE", help="measurement at the start code")
+    parser.add_argument("--trimmed", metavar="FILE", help="measurement at the chosen code")
+    arguments = parser.parse_args(argv)
+
+    try:
+        start_code, untrimmed = measured_slopes(arguments.start)
+        code = code_for(untrimmed, start_code)
+        trimmed = None
+        if arguments.trimmed:
+            _, trimmed = measured_slopes(arguments.trimmed, code)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except TrimError as error:
+        print(f"error: part cannot be trimmed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {code}")
+    print(f"start_code = {start_code}")
+    for label, slopes in (("start", untrimmed), ("trimmed", trimmed)):
+        if slopes is not None:
+            rising, falling = slope_errors(slopes)
+            print(f"{label}_rising_error_pct = {rising:+.4f}")
+            print(f"{label}_falling_error_pct = {falling:+.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
