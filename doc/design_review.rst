@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had only the
 specification and the plan, and a second reading of the plan added cases C1
 to C4. A reading of the first landed circuit added cases D1 to D4. Each case below is a failure that was worked through by hand. The last
 column names the bench, row or test that covers it; where the covering part is
-not built yet, it is on the pending list (``signoff/pending``).
+not met, it is on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +47,20 @@ not built yet, it is on the pending list (``signoff/pending``).
      - A one-pole model of the loop errs by 2.6 dB to 6.6 dB at the first
        image.
      - fatal
-     - The model is to take the measured transfer from the array current to
-       the output, switching charge and edge delay from block runs (see C1).
-     - Not built: model_agreement and sndr rows are pending.
+     - The model integrates the state equations of the two-stage op-amp
+       with the integrating capacitor, the load and the sum node. Their
+       values are fitted to an AC run of current into ``sum`` (within
+       0.5 dB and 5 degrees, or the bench fails), and every bit's current,
+       edge delay and switching charge come from an array transient with
+       ``sum`` held at vcm, all at the bench's own corner and sample (see
+       C1). At tt the array run reads switching charges under 4e-4 of a
+       clock's charge and edge delays near 0.2 ns.
+     - ``tone`` bench model_error_db at every corner (row model_agreement).
+       ``make check-model`` holds the model's first image to the loop
+       equations within 0.15 dB and catches the planted fault
+       model_no_load (load capacitance left out of the model's output
+       node). That fault moves the modelled image by only 1.3 dB at tt,
+       so the row alone would not catch it.
    * - R5
      - vcm carrying dump and trim currents through its source resistance
        spends the image budget; iref's source resistance moves the unit
@@ -64,8 +75,11 @@ not built yet, it is on the pending list (``signoff/pending``).
        registers and loses 63 codes.
      - serious
      - Two-flop reset synchroniser with asynchronous assert.
-     - Not built: the logic bench (release at eight clock phases) and the
-       flow's recovery and removal slack are pending.
+     - ``logic`` bench (row logic_bench): rst_n released at eight phases of
+       the clock with code 200, each register checked against the delivered
+       steps. ``flow`` bench (rows flow_setup and flow_hold): recovery and
+       removal from the synchroniser's second stage to every other register
+       at the slow and fast Liberty with a 5% derate.
    * - R7
      - 2% units put a three-sigma slope error at 1.84%.
      - serious
@@ -88,7 +102,8 @@ not built yet, it is on the pending list (``signoff/pending``).
      - The power table omitted the logic and double-counted the array.
      - minor
      - Table restated.
-     - ``tone`` bench power_uw at tt; the logic's share is pending.
+     - ``tone`` bench power_uw at tt, which adds the logic's share from
+       OpenSTA on the routed netlist with the tone's own activity.
    * - C1
      - Above the loop crossing the step current flows through the integrating
        capacitor into the op-amp's output, so the response relative to ideal
@@ -105,7 +120,8 @@ not built yet, it is on the pending list (``signoff/pending``).
        at most the 1.1 dB between this figure and the ideal first-order hold
        (-59.6 dBc), for more supply current. The model must fit the
        numerator.
-     - ``tone`` bench image_dbc at every corner; model_agreement pending.
+     - ``tone`` bench image_dbc at every corner; the model's state
+       equations carry the numerator, judged by row model_agreement.
    * - C2
      - Holding the code one clock before stopping the clock can leave a 63
        code step registered after a large jump, so the array sinks 693 nA
@@ -113,8 +129,8 @@ not built yet, it is on the pending list (``signoff/pending``).
      - minor
      - Held. The rule is now that the code stays constant for at least six
        rising edges before ``clk`` stops.
-     - Not built: the logic bench case of a 255-code jump followed by a
-       stopped clock is pending.
+     - ``logic`` bench: a 255-code jump held for six rising edges before the
+       clock stops, with the step words checked at zero when it stops.
    * - C3
      - A 100 ns reset keeps ``clear`` high for only 1.1 µs to 2.1 µs, which
        leaves 16 to 42 codes on the capacitor at the slow corner with the

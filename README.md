@@ -103,7 +103,8 @@ in `signoff/`. `make layout` draws the core into `build/layout/`.
 `make ramp-mismatch`, `make trim-mismatch` and `make crossings` run the
 longer sweeps outside CI and write their records to `doc/`.
 The project needs the `signoff` tool, ngspice 45 with d_cosim and Icarus
-Verilog, Icarus Verilog, Magic, Netgen, KLayout's Python module (as
+Verilog, Icarus Verilog 13, Magic, Netgen, Yosys, OpenROAD with OpenSTA and
+the OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module (as
 `$PYTHON_EXE`), Python 3 with NumPy and pytest, and the IHP SG13G2 kit under
 `$PDK_ROOT`. The last line of a signoff run is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -154,6 +155,60 @@ for four clocks and idles four more. Each slope is the settled change over
 64 codes. The capacitor code is set from the mean of the two slopes, and the
 slopes are measured again at that code.
 
+A part is trimmed on the tester with `python3 -m elaramp.trim`, run from
+`python/`. Each measurement is a text file with a line `code N`, giving the
+capacitor code it was taken at, and a line `levels START TOP END`, giving the
+settled output in volts before the +16 phase, between the phases and after
+the -16 phase. Blank lines and text after `#` are ignored. The part is first
+measured at code 16, and `--start FILE` prints the code to program. After the
+part has been measured again at that code, `--start FILE --trimmed FILE` also
+prints the slopes there, and fails if the second file was taken at another
+code. The command exits with 1 for a part that cannot be trimmed (a step of
+one sign swapped or wrong in size, or a slope the bank cannot reach) and
+with 2 for a measurement that cannot be read.
+
+| Result | Meaning |
+|---|---|
+| trim_code | capacitor code to program |
+| start_code | code of the start measurement |
+| start_rising_error_pct, start_falling_error_pct | slope errors against 1.10 mV per code at the start code (%) |
+| trimmed_rising_error_pct, trimmed_falling_error_pct | the same at the chosen code, with `--trimmed` only |
+
+## Model
+
+`model/elaramp_model.sv` is a real-number model of the macro for Icarus
+Verilog. It instantiates the differentiator's RTL unchanged and integrates
+the small-signal state equations of the integrator (sum node, output, the
+op-amp's first stage and its Miller branch) with the trapezoidal rule at a
+fixed step of 1/64 of a clock. Its parameters come from three block runs at
+the bench's own corner and mismatch sample, made by `bench/blocks.py`: an
+array transient with `sum` held at vcm gives each bit's current, edge delay
+and switching charge for either sign, an AC run of the capacitor bank and
+leak gives the capacitance at the trim code and the leak and clear
+conductances, and an AC run of the closed integrator with a current into
+`sum` gives the op-amp's values by a least-squares fit
+(`python/elaramp/loop.py`). The fit must follow the AC run within 0.5 dB and
+5 degrees from 100 Hz to 100 MHz, or the bench fails. The `model` bench runs
+the model over 8192 clocks of the test tone after 1024 clocks of rise and
+prints the SNDR from DC to fclk/2. The `tone` bench runs the same block runs
+and the model on its own record, and prints the model's first image beside
+the transistors'. `make check-model` runs the model's tests, one of which
+holds its first image to the loop equations in the frequency domain.
+
+## Logic
+
+The differentiator `rtl/elaramp_diff.sv` is checked by the `logic` bench, a
+self-checking testbench around the model in Icarus
+(`bench/logic/elaramp_diff_tb.sv`) and a reset test that runs the RTL from
+power-up and counts outputs that are unknown at any clock edge after reset
+(`bench/logic/elaramp_diff_reset_tb.sv`). The `flow` bench runs the stock
+OpenROAD flow scripts for ihp-sg13g2 on the differentiator with
+`tclsh flow/run.tcl FOLDER`, at the slow and fast Liberty with a 5% derate
+(`flow/config.mk`, `flow/constraint.sdc`), and reports routing and antenna
+violations and the worst setup, hold, recovery and removal slack. The tone
+bench runs the same flow, simulates the routed netlist in Icarus with the
+tone's codes and gives the activity to OpenSTA for the logic's power.
+
 ## Repository
 
 | Folder | Contents |
@@ -161,8 +216,10 @@ slopes are measured again at that code.
 | spice/ | one block a file, the array's parent `elaramp_array.sp` and the macro `elaramp.sp` |
 | layout/ | the script that draws the current-cell core |
 | rtl/ | the differentiator and its d_cosim wrapper |
+| model/ | the real-number model and its driver for runs |
+| flow/ | the OpenROAD flow configuration, constraints and scripts |
 | bench/ | ngspice decks and the command benches' scripts |
 | python/elaramp/ | measurement and the production trim, tests in python/tests/ |
 | signoff/ | configurations, the copied limits, pending list |
-| tests/ | bench stimuli in cases/, planted faults in faults/ |
+| tests/ | bench stimuli and the model's nominal parameters in cases/, planted faults in faults/ |
 | doc/ | design review, design failure notes, bench notes, sweep records, attempts |
