@@ -87,3 +87,15 @@ check-layout:
 
 layout-png:
 	$(PYTHON_EXE) layout/elaramp_cells.py build/layout/elaramp_cells.gds --png doc/elaramp_cells.png
+
+# datasheet plots into doc/, from a signoff run's folder or from signoff sim --out folders
+# (RUN="build/a build/b"); matplotlib is needed here only, so CI does not install it
+RUN ?= build/signoff/elaramp
+
+.PHONY: plots plot-deps
+
+plot-deps: deps
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+plots: plot-deps
+	$(PYTHON) doc/plots.py $(RUN)

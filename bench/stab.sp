@@ -63,6 +63,11 @@ while index < 2
   let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
   let loop_mag = mag(loop)
   let loop_phase = cph(loop)
+  if index = 0
+    wrdata stab_code0.txt loop_mag loop_phase
+  else
+    wrdata stab_code31.txt loop_mag loop_phase
+  end
   meas ac crossover_hz when loop_mag=1 fall=1
   meas ac crossover_phase find loop_phase at=crossover_hz
   let margins[index] = 180 + crossover_phase

@@ -1,0 +1,630 @@
+elaramp datasheet
+=================
+
+elaramp is an 8-bit waveform DAC with a first-order hold, clocked at 1 MHz,
+built as a hard macro on IHP SG13G2. The differentiator ``elaramp_diff``
+compares each new code with its accumulator and registers a signed step of
+at most 63 codes. For one clock the step switches binary-weighted current
+cells of 11 nA into the summing node of a Miller integrator, so the output
+moves by a straight ramp from one sample to the next and its images fall as
+(sin x/x)². A 4.8 MΩ leak resistor across the integrating capacitor holds
+the output's mean at ``vcm``, which makes the output AC-coupled above the
+damped-integration corner of about 3.3 kHz. The output drives 10 pF and
+needs no reconstruction filter.
+
+.. code-block:: text
+
+    code[7:0] ──┐                       n_on[5:0], p_on[5:0]
+    clk ────────┼──► elaramp_diff ─────────────────────────► elaramp_array ──► sum
+    rst_n ──────┘      │       │                            elaramp_drivers  └─► vdump
+              ovf ◄────┘       └──► clear                   elaramp_cells
+                                      │
+    trim[4:0] ──► elaramp_capbank ◄───┘   8.5 pF and 31 x 96.8 fF between sum and out
+    leak_en ────► elaramp_leak            4.8 MΩ and its switch between sum and out
+    vcm ────────► elaramp_opamp           (+) vcm, (−) sum, output out ──► 10 pF
+    iref ───────► elaramp_bias            vbn vbnc vbp vbpc to the array, ibias, start
+
+The current-cell core ``elaramp_cells`` holds 64 N and 64 P unit stacks,
+their edge dummies and the steering switches. Every unit that is not steered
+into ``sum`` is steered into ``vdump``, so the bias currents do not move with
+the code. ``elaramp_drivers`` sets each bit's switch gates from ``n_on`` and
+``p_on``. The trim bank ``elaramp_capbank`` sets the integrating capacitor and
+closes a clear switch across it while ``clear`` is high.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda, vddd
+     - supply
+     - analog and logic supplies, 1.08 V to 1.32 V
+   * - vss
+     - ground
+     - common ground
+   * - clk
+     - input
+     - 1 MHz clock, code is taken at the rising edge
+   * - rst_n
+     - input
+     - asynchronous reset to mid-code, active low, pulses of 100 ns or longer
+   * - code[7:0]
+     - input
+     - offset binary, 128 is mid-scale
+   * - trim[4:0]
+     - input
+     - capacitor trim code, 16 nominal
+   * - leak_en
+     - input
+     - high closes the leak switch
+   * - iref
+     - input
+     - 0.5 µA into the pin
+   * - vcm
+     - input
+     - common level, 0.6 V, carries no current
+   * - vdump
+     - input
+     - 0.6 V, sinks or sources up to 0.7 µA
+   * - out
+     - output
+     - 0.46 V to 0.74 V into 10 pF
+   * - ovf
+     - output
+     - high for each clock whose step was limited to 63 codes
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdda and vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Ambient temperature
+     - 0
+     - 27
+     - 70
+     - °C
+   * - Clock frequency
+     -
+     - 1
+     -
+     - MHz
+   * - Reference current into iref
+     -
+     - 0.5
+     -
+     - µA
+   * - Source resistance of iref
+     - 1
+     -
+     -
+     - GΩ
+   * - vcm and vdump level
+     -
+     - 0.6
+     -
+     - V
+   * - Source resistance of vcm
+     -
+     -
+     - 10
+     - kΩ
+   * - Source resistance of vdump
+     -
+     -
+     - 1
+     - kΩ
+   * - Load capacitance on out
+     -
+     - 10
+     -
+     - pF
+   * - rst_n low pulse
+     - 100
+     -
+     -
+     - ns
+
+The three corners are tt (typical devices, 1.2 V, 27 °C), slow (ss devices
+and worst-case passives, 1.08 V, 0 °C) and fast (ff devices and best-case
+passives, 1.32 V, 70 °C). The slope rows also hold at 1.08 V and 1.32 V,
+0 °C and 70 °C at each corner. Only the 1 MHz clock was run.
+
+The source resistance of ``iref`` must be at least 1 GΩ, because the pin's
+voltage moves with the supply and a 100 MΩ source would shift every unit
+current by 0.24% between 1.2 V and 1.32 V after trim. ``vcm`` carries no
+current, and its source resistance only has to keep the image budget, which
+every bench checks with 10 kΩ. ``vdump`` needs its own source, because it
+takes the current of every unit that is steered away from ``sum``.
+
+Power-up and reset
+~~~~~~~~~~~~~~~~~~
+
+At power-up, ``rst_n`` must stay low with ``clk`` running until the
+supplies and ``iref`` are valid. A power-up timer in the bias block drives
+the start-up devices from the supplies' rise until ``clear`` first falls,
+and never in a later reset. Full steps are within 1 LSB once the wake-up
+time in the characteristics has passed after the supplies start, and a step
+before that can be several LSB off. The benches raise the supplies and
+``iref`` from zero over 10 µs and release ``rst_n`` at 12 µs. Slower supply
+ramps were not run.
+
+``rst_n`` is asserted asynchronously and released through a two-stage
+synchroniser. After the release the logic keeps ``clear`` high and the
+steps at zero for ten clocks, two for the synchroniser and eight so that
+even a 100 ns reset returns the integrator to ``vcm``. The first code is
+taken at the eleventh rising edge. The benches change ``code`` at the falling
+edge of ``clk``, and the flow times it so.
+
+Stopped clock
+~~~~~~~~~~~~~
+
+The code must stay constant for at least six rising edges of ``clk`` before
+the clock is stopped. A stopped clock holds the last registered step and
+its current, and a full-scale jump takes five edges to deliver and a sixth
+to register a zero step.
+
+Trim
+----
+
+The integrating capacitor is 8.5 pF plus ``trim`` times 96.8 fF, from
+8.50 pF at code 0 to 11.50 pF at code 31, and 10.05 pF at the nominal
+code 16. The trim therefore corrects slopes from 15.4% below to 14.4% above
+the target of 1.10 mV per code at code 16. One code step is 1.14% of the
+slope at code 0 and 0.84% at code 31.
+
+The production trim is run once per part at 1.2 V and 27 °C with the leak
+off. The DAC steps +16 codes for four clocks from mid-code, idles four
+clocks, steps -16 codes for four clocks and idles four more. Each slope is
+the settled change over 64 codes, read 20 ns before the last idle edge. The
+part is measured at code 16, the code that brings the mean of the two slopes
+to the target is programmed, and the slopes are measured again at that code.
+A part fails the trim when the two slopes differ by more than 10% or the
+needed code lies outside the bank. The tester's command is
+``python3 -m elaramp.trim``, described under Trim in the README.
+
+Electrical characteristics
+--------------------------
+
+Each figure names its run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Description
+   * - A
+     - CI run on commit 6ceee1a: ``bash .ci/run`` on a clean clone, the whole
+       sign-off at tt, slow and fast. The circuit runs as transistors with the
+       current-cell core ``elaramp_cells`` extracted from its layout
+       (capacitance only), the other blocks from their schematics with
+       estimated wire loads, and the differentiator co-simulated from its
+       RTL.
+   * - B
+     - ``signoff sim`` of single benches at tt on this revision, with the
+       netlists of run A. The model bench gives its figures from the
+       real-number model, whose parameters come from block runs of the same
+       netlists at the same corner and mismatch sample.
+   * - C
+     - ``signoff sim`` of the flow bench on this revision, the routed netlist
+       of ``elaramp_diff`` timed at the kit's slow and fast Liberty.
+   * - D
+     - ``signoff sim`` of the logic bench on this revision, the RTL with the
+       model in Icarus Verilog.
+   * - E
+     - the next whole CI run on this revision, which has not been made.
+       Figures that only it can give are marked not yet measured.
+
+Typ is the figure at tt. Min and max are taken over tt, slow and fast. The
+slope rows give the worst of the four supply and temperature extremes at
+each corner, after one trim at 1.2 V and 27 °C. The tone is a coherent
+-1 dBFS sine at fclk/32 with the leak on and trim code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 8 17
+
+   * - Characteristic
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Ramp error, settled levels
+     - at most 1.0
+     - 0.074
+     - 0.304
+     - 0.396
+     - LSB
+     - A, transistors
+   * - First image, fclk - fout
+     - at most -50, stretch -56
+     - -59.02
+     - -58.57
+     - -58.30
+     - dBc
+     - A, transistors
+   * - Model first image against the transistors
+     - at most 3
+     - not yet measured
+     - 0.01
+     - not yet measured
+     - dB
+     - B (tt), E
+   * - SNDR, DC to fclk/2, worst of ten mismatch samples at tt
+     - at least 44
+     -
+     - not yet measured
+     -
+     - dB
+     - E, model
+   * - Leak settling over the record
+     - printed
+     - -0.036
+     - 0.018
+     - 0.116
+     - LSB
+     - A, transistors
+   * - Power during the tone, without the logic
+     -
+     - 7.79
+     - 8.74
+     - 10.05
+     - µW
+     - A, transistors
+   * - Power of the logic during the tone
+     -
+     - not yet measured
+     - 3.941
+     - not yet measured
+     - µW
+     - B, OpenSTA
+   * - Total power during the tone
+     - at most 25, stretch 12 (tt)
+     -
+     - 12.685
+     -
+     - µW
+     - B, transistors and OpenSTA
+   * - Integrator phase margin, trim codes 0 and 31
+     - at least 55
+     - 66.7
+     - 71.0
+     - 74.9
+     - deg
+     - A, transistors
+   * - Trim code chosen at 1.2 V and 27 °C
+     - 0 to 31
+     - 6
+     - 15
+     - 26
+     -
+     - A, transistors
+   * - Slope error after trim, worst extreme
+     - at most 1.5
+     - 0.09
+     - 0.36
+     - 0.36
+     - %
+     - A, transistors
+   * - Slope error before trim, worst extreme
+     - printed
+     - 0.77
+     - 0.77
+     - 10.00
+     - %
+     - A, transistors
+   * - Damped-integration corner
+     - 2 to 6
+     - 2.49
+     - 3.33
+     - 4.93
+     - kHz
+     - A, transistors
+   * - Wake-up after the supplies start
+     - at most 60
+     - 46.5
+     - 54.5
+     - 54.5
+     - µs
+     - A, transistors
+   * - Output from vcm after a power-up with a stopped clock
+     - at most 1.1
+     - 0.08
+     - 0.17
+     - 0.34
+     - mV
+     - A, transistors
+
+The power counts both supply pins, ``iref`` times the supply and the power
+exchanged with ``vcm`` and ``vdump``. The logic's share comes from OpenSTA on
+the routed netlist, with the activity of the tone's codes simulated in
+Icarus Verilog. With it, the total at tt meets the 25 µW limit and misses
+the 12 µW stretch goal by 0.685 µW.
+
+Run B repeats the tt figures of run A on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 14 14 12 12
+
+   * - Figure at tt
+     - Run A
+     - Run B
+     - Unit
+     - Bench
+   * - Integrator phase margin, trim code 0
+     -
+     - 71.17
+     - deg
+     - stab
+   * - Integrator phase margin, trim code 31
+     -
+     - 71.03
+     - deg
+     - stab
+   * - Integrator phase margin, worse of the two codes
+     - 71.03
+     - 71.03
+     - deg
+     - stab
+   * - Loop crossover, trim codes 0 and 31
+     -
+     - 340.5, 343.7
+     - kHz
+     - stab
+   * - Ramp error, settled levels
+     - 0.304
+     - 0.3041
+     - LSB
+     - ramp
+   * - LSB fitted on the ramp
+     -
+     - 1.0930
+     - mV
+     - ramp
+   * - First image
+     - -58.57
+     - -58.57
+     - dBc
+     - tone
+   * - Model first image, on the tone's record
+     -
+     - -58.57
+     - dBc
+     - tone
+   * - Leak settling over the record
+     - 0.018
+     - 0.0175
+     - LSB
+     - tone
+   * - Power during the tone, without the logic
+     - 8.74
+     - 8.744
+     - µW
+     - tone
+   * - Power of the logic during the tone
+     -
+     - 3.941
+     - µW
+     - tone
+   * - Trim code chosen at 1.2 V and 27 °C
+     - 15
+     - 15
+     -
+     - trim
+   * - Slope error after trim, worst extreme
+     - 0.36
+     - 0.355
+     - %
+     - trim
+   * - Damped-integration corner
+     - 3.33
+     - 3.328
+     - kHz
+     - trim
+   * - SNDR of the model, mismatch samples 1 and 2
+     -
+     - 47.29, 49.39
+     - dB
+     - model
+   * - Model first image over 8192 clocks, samples 1 and 2
+     -
+     - -59.72, -58.57
+     - dBc
+     - model
+
+Mismatch at tt
+~~~~~~~~~~~~~~
+
+The sweeps below ran ten fixed-seed mismatch samples at tt outside CI, on
+the circuit of run A with the core extracted. In the ramp mismatch record,
+the ramp error lies between 0.15 and 1.01 LSB at 1.2 V and between 0.12 and
+1.10 LSB at 1.32 V, so three of the twenty runs miss 1.0 LSB, all at code 0
+after the fall from 255. This miss is open. In the trim mismatch record (commit
+fb2b16d), every sample stays within the slope row at the four supply and
+temperature extremes, worst 0.54% at 1.08 V and 70 °C. Run A also judged the
+drawn core alone: bit 4's P to N current ratio lies within 0.61% of 1 over
+ten samples at each corner, against a limit of 1.06%.
+
+Logic
+-----
+
+The differentiator is synthesised and routed by the OpenROAD flow scripts
+with a 1 µs clock. Run C times the routed netlist at the kit's slow Liberty
+(1.08 V, 125 °C) and fast Liberty (1.32 V, -40 °C) with a 5% derate on
+every cell and net, early and late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 12 14
+
+   * - Figure
+     - Limit
+     - Value
+     - Unit
+     - Run
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+     - C
+   * - Worst setup slack (slow)
+     - at least 0
+     - 494.15
+     - ns
+     - C
+   * - Worst hold slack (fast)
+     - at least 0
+     - 0.12
+     - ns
+     - C
+   * - Worst recovery slack from the synchroniser (slow)
+     -
+     - 998.38
+     - ns
+     - C
+   * - Worst removal slack from the synchroniser (fast)
+     -
+     - 0.26
+     - ns
+     - C
+   * - Self-checking bench failures
+     - 0
+     - 0
+     -
+     - D
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     - D
+   * - Power during the tone at tt
+     -
+     - 3.941
+     - µW
+     - B
+
+Area
+----
+
+The drawn core is measured on its layout. The other analog blocks are
+estimated from the device sizes in their netlists: the gate area W·L plus
+the source and drain areas given for each MOS device, the drawn plate of
+each MIM capacitor and the body of each resistor, times the number of
+devices. The estimate multiplies this device area by 2 to allow for wiring,
+spacing, wells and guard rings, which is the ratio that the drawn core
+shows (26,311 µm² drawn against 12,769 µm² of devices). The two 10 pF MIM
+capacitors of the switch rails are placed over the core and add no area.
+The logic's area is the die that the flow's floorplan gives for a core
+utilisation of 35% (run C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Block
+     - Basis
+     - Device area (µm²)
+     - Area (µm²)
+     - Size
+   * - elaramp_cells
+     - drawn, measured
+     - 12,769
+     - 26,311
+     - 214.09 µm by 122.90 µm
+   * - elaramp_bias
+     - estimate
+     - 39,648
+     - 79,000
+     -
+   * - elaramp_capbank
+     - estimate
+     - 7,651
+     - 15,000
+     -
+   * - elaramp_opamp
+     - estimate
+     - 3,143
+     - 6,300
+     -
+   * - elaramp_drivers
+     - estimate
+     - 759
+     - 1,500
+     -
+   * - elaramp_leak
+     - estimate
+     - 737
+     - 1,500
+     -
+   * - elaramp_diff
+     - flow floorplan
+     - 3,758 of cells
+     - 18,448 die, 9,859 core
+     - 135.8 µm by 135.8 µm
+   * - Total
+     - estimate
+     -
+     - about 150,000 (0.15 mm²)
+     -
+
+The bias block is the largest, because the P chain's mirror and diode have
+176 units each to match the array's units. The logic's cells fill 38% of
+its core after routing.
+
+Plots
+-----
+
+Every plot below is made by ``make plots``, which runs ``doc/plots.py`` on
+the run folders given as ``RUN`` (``build/signoff/elaramp`` by default) and
+checks each plot against its bench's figure. The plot's name in
+``doc/plots.py`` is given with each figure.
+
+.. figure:: tone_spectrum.png
+
+   Spectrum of the tone at tt on the transistors and on the model, over the
+   tone bench's 32-clock record (plot ``tone``, run B).
+
+.. figure:: ramp_tt.png
+
+   Output of the ramp bench at tt with the leak off, and the error of each
+   settled level against the ideal accumulated code (plot ``ramp``, run B).
+
+.. figure:: loop_gain.png
+
+   Integrator loop gain and phase at tt for trim codes 0 and 31, by Tian's
+   method at the op-amp output (plot ``stab``, run B).
+
+.. figure:: slope_error.png
+
+   Slope error after one trim at 1.2 V and 27 °C, at the four supply and
+   temperature extremes (plot ``trim``, run B, tt only until run E).
+
+.. figure:: sndr_samples.png
+
+   SNDR of the model at tt for each mismatch sample (plot ``sndr``, run B,
+   two of the ten samples until run E).
+
+.. figure:: elaramp_cells.png
+
+   The drawn current-cell core, made by ``make layout-png`` from
+   ``layout/elaramp_cells.py``.
