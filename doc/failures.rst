@@ -253,3 +253,24 @@ with it. The core grew from 21,173 µm² to 26,311 µm². The next whole run
 (.ci/run on e9a9f07, core extracted) read at most 0.61% for bit 4's ratio over the 30
 samples, and the ramp at tt 0.30 LSB instead of 0.10 LSB, because the
 systematic P to N ratio moved with the unit's length.
+
+Model time step drifting off the clock
+--------------------------------------
+
+The model's first step loop waited half a step at a time with relative
+delays. The simulator rounds each wait to the picosecond, so the steps drifted
+away from the clock edges and a bit's switching instant fell a growing
+fraction into its step. A test that delays every bit by two steps and expects
+the waveform shifted by exactly two steps caught it. The loop now waits to
+absolute instants, step number times step length.
+
+Array block run with a 2 ns print step
+--------------------------------------
+
+The model's first array run printed every 2 ns, which also caps the time
+step, and took over 12 minutes for 51 µs of the extracted core, against the
+40 ms that each time point of that circuit costs. The bits switch at known
+instants, which the simulator takes as breakpoints, so a 20 ns print step
+keeps every edge resolved. With the pulses 2 µs apart instead of 4 µs the
+run takes about 2 minutes, and the charge after each pulse still settles
+within the window.
