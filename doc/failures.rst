@@ -268,8 +268,8 @@ Array block run with a 2 ns print step
 --------------------------------------
 
 The model's first array run printed every 2 ns, which also caps the time
-step, and took over 12 minutes for 51 µs of the extracted core, against the
-40 ms that each time point of that circuit costs. The bits switch at known
+step, and took over 12 minutes for 51 µs, because each time point of the
+extracted core costs about 40 ms. The bits switch at known
 instants, which the simulator takes as breakpoints, so a 20 ns print step
 keeps every edge resolved. With the pulses 2 µs apart instead of 4 µs the
 run takes about 2 minutes, and the charge after each pulse still settles
