@@ -6,6 +6,7 @@ that the bench's corner and mismatch sample simulate, the core as extracted.
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from simulate import OSDI, ROOT, SimulationError
@@ -21,12 +22,23 @@ FIT_ERROR_DB = 0.5
 FIT_ERROR_DEG = 5.0
 
 
-def _run(folder, name, settings):
+def _run(folder, name, settings, template=None):
+    """One block run in its own folder under folder; returns its log's text."""
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    startup = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / model}" for model in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(startup) + "\n")
+
     deck = folder / f"{name}.sp"
-    template = (ROOT / f"bench/blocks_{name}.sp").read_text().replace("$ROOT", str(ROOT))
-    title, body = template.split("\n", 1)
+    text = (ROOT / f"bench/blocks_{template or name}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".param {key}={value}" for key, value in settings.items()]
+    # the last .param wins, so the settings follow the deck's own defaults
+    if body.count("\n.control") != 1:
+        raise SimulationError(f"bench/blocks_{template or name}.sp has no single .control line")
+    overrides = "".join(f".param {key}={value}\n" for key, value in settings.items())
+    body = body.replace("\n.control", "\n" + overrides + ".control")
     deck.write_text("\n".join(lines) + "\n" + body)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
@@ -40,27 +52,32 @@ def _run(folder, name, settings):
 
 
 def block_parameters(trim_code, leak_on, folder=None):
-    """Every model parameter from the three block runs, and the loop fit's worst errors.
+    """Every model parameter from the block runs, and the loop fit's worst errors.
 
-    The loop runs with the leak as given, and its fit holds the bank and
-    leak of the passives run at the same trim code.
+    The passives, each side of the array and the loop run at once, one
+    ngspice each. The loop runs with the leak as given, and its fit holds the
+    bank and leak of the passives run at the same trim code.
     """
     folder = Path(folder or Path(os.environ["SIGNOFF_DIR"]) / "blocks")
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    startup = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(startup) + "\n")
-
     settings = {"trim_code": trim_code}
+    runs = {
+        "passives": (settings, None),
+        "array_n": ({**settings, "side_n": 1, "side_p": 0}, "array"),
+        "array_p": ({**settings, "side_n": 0, "side_p": 1}, "array"),
+        "loop": ({**settings, "leak_on": leak_on}, None),
+    }
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        logs = {name: pool.submit(_run, folder, name, run_settings, template)
+                for name, (run_settings, template) in runs.items()}
+        logs = {name: future.result() for name, future in logs.items()}
+
     parameters = {"vcm": VCM}
-    parameters.update(passives(_run(folder, "passives", settings)))
+    parameters.update(passives(logs["passives"]))
+    for side in ("n", "p"):
+        time, (current,) = read_table(folder / f"array_{side}" / "array.txt", 1)
+        parameters.update(bit_cells(time, current, side))
 
-    _run(folder, "array", settings)
-    time, (current,) = read_table(folder / "array.txt", 1)
-    parameters.update(bit_cells(time, current))
-
-    _run(folder, "loop", {**settings, "leak_on": leak_on})
-    frequency, out, sum_node = read_loop(folder / "loop.txt")
+    frequency, out, sum_node = read_loop(folder / "loop" / "loop.txt")
     conductance = parameters["leak_conductance"] if leak_on else 0.0
     fit = fit_loop(frequency, out, sum_node, parameters["capacitance"], conductance)
     if fit.error_db > FIT_ERROR_DB or fit.error_deg > FIT_ERROR_DEG:

@@ -202,7 +202,8 @@ needed code lies outside the bank. The tester's command is
 Electrical characteristics
 --------------------------
 
-Each figure names its run in the last column.
+Each figure names its run in the last column, and says whether it came from
+the transistors, the model or the logic's tools.
 
 .. list-table::
    :header-rows: 1
@@ -211,31 +212,25 @@ Each figure names its run in the last column.
    * - Run
      - Description
    * - A
-     - CI run on commit 6ceee1a: ``bash .ci/run`` on a clean clone, the whole
+     - CI run on commit 2151fd3: ``bash .ci/run`` on a clean clone, the whole
        sign-off at tt, slow and fast. The circuit runs as transistors with the
        current-cell core ``elaramp_cells`` extracted from its layout
        (capacitance only), the other blocks from their schematics with
        estimated wire loads, and the differentiator co-simulated from its
-       RTL.
+       RTL. The model takes its parameters from block runs of the same
+       netlists at the same corner and mismatch sample. The logic's power
+       comes from OpenSTA on the routed netlist with the tone's activity,
+       with the process's Liberty at each corner.
    * - B
-     - ``signoff sim`` of single benches at tt on this revision, with the
-       netlists of run A. The model bench gives its figures from the
-       real-number model, whose parameters come from block runs of the same
-       netlists at the same corner and mismatch sample.
-   * - C
-     - ``signoff sim`` of the flow bench on this revision, the routed netlist
-       of ``elaramp_diff`` timed at the kit's slow and fast Liberty.
-   * - D
-     - ``signoff sim`` of the logic bench on this revision, the RTL with the
-       model in Icarus Verilog.
-   * - E
-     - the next whole CI run on this revision, which has not been made.
-       Figures that only it can give are marked not yet measured.
+     - ``signoff sim`` of the stab, ramp and trim benches at tt on commit
+       2151fd3 with the curves written out for the plots; their figures equal
+       run A's.
 
-Typ is the figure at tt. Min and max are taken over tt, slow and fast. The
-slope rows give the worst of the four supply and temperature extremes at
-each corner, after one trim at 1.2 V and 27 °C. The tone is a coherent
--1 dBFS sine at fclk/32 with the leak on and trim code 16.
+Typ is the figure at tt, or for the SNDR the mean of the ten samples. Min and
+max are taken over tt, slow and fast, or over the samples. The slope rows
+give the worst of the four supply and temperature extremes at each corner,
+after one trim at 1.2 V and 27 °C. The tone is a coherent -1 dBFS sine at
+fclk/32 with the leak on and trim code 16.
 
 .. list-table::
    :header-rows: 1
@@ -262,20 +257,27 @@ each corner, after one trim at 1.2 V and 27 °C. The tone is a coherent
      - -58.30
      - dBc
      - A, transistors
+   * - First image of the model on the same record
+     - printed
+     - -59.01
+     - -58.57
+     - -58.35
+     - dBc
+     - A, model
    * - Model first image against the transistors
      - at most 3
-     - not yet measured
      - 0.01
-     - not yet measured
+     - 0.01
+     - 0.04
      - dB
-     - B (tt), E
-   * - SNDR, DC to fclk/2, worst of ten mismatch samples at tt
+     - A, both
+   * - SNDR, DC to fclk/2, over ten mismatch samples at tt
      - at least 44
-     -
-     - not yet measured
-     -
+     - 47.29
+     - 50.04
+     - 51.41
      - dB
-     - E, model
+     - A, model
    * - Leak settling over the record
      - printed
      - -0.036
@@ -283,27 +285,27 @@ each corner, after one trim at 1.2 V and 27 °C. The tone is a coherent
      - 0.116
      - LSB
      - A, transistors
-   * - Power during the tone, without the logic
-     -
-     - 7.79
-     - 8.74
-     - 10.05
+   * - Power of the analog circuit during the tone
+     - printed
+     - 7.794
+     - 8.744
+     - 10.048
      - µW
      - A, transistors
    * - Power of the logic during the tone
-     -
-     - not yet measured
+     - printed
+     - 3.286
      - 3.941
-     - not yet measured
+     - 5.068
      - µW
-     - B, OpenSTA
+     - A, OpenSTA
    * - Total power during the tone
      - at most 25, stretch 12 (tt)
-     -
+     - 11.080
      - 12.685
-     -
+     - 15.116
      - µW
-     - B, transistors and OpenSTA
+     - A, both
    * - Integrator phase margin, trim codes 0 and 31
      - at least 55
      - 66.7
@@ -320,9 +322,9 @@ each corner, after one trim at 1.2 V and 27 °C. The tone is a coherent
      - A, transistors
    * - Slope error after trim, worst extreme
      - at most 1.5
-     - 0.09
-     - 0.36
-     - 0.36
+     - 0.085
+     - 0.355
+     - 0.355
      - %
      - A, transistors
    * - Slope error before trim, worst extreme
@@ -360,98 +362,6 @@ the routed netlist, with the activity of the tone's codes simulated in
 Icarus Verilog. With it, the total at tt meets the 25 µW limit and misses
 the 12 µW stretch goal by 0.685 µW.
 
-Run B repeats the tt figures of run A on this revision.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 48 14 14 12 12
-
-   * - Figure at tt
-     - Run A
-     - Run B
-     - Unit
-     - Bench
-   * - Integrator phase margin, trim code 0
-     -
-     - 71.17
-     - deg
-     - stab
-   * - Integrator phase margin, trim code 31
-     -
-     - 71.03
-     - deg
-     - stab
-   * - Integrator phase margin, worse of the two codes
-     - 71.03
-     - 71.03
-     - deg
-     - stab
-   * - Loop crossover, trim codes 0 and 31
-     -
-     - 340.5, 343.7
-     - kHz
-     - stab
-   * - Ramp error, settled levels
-     - 0.304
-     - 0.3041
-     - LSB
-     - ramp
-   * - LSB fitted on the ramp
-     -
-     - 1.0930
-     - mV
-     - ramp
-   * - First image
-     - -58.57
-     - -58.57
-     - dBc
-     - tone
-   * - Model first image, on the tone's record
-     -
-     - -58.57
-     - dBc
-     - tone
-   * - Leak settling over the record
-     - 0.018
-     - 0.0175
-     - LSB
-     - tone
-   * - Power during the tone, without the logic
-     - 8.74
-     - 8.744
-     - µW
-     - tone
-   * - Power of the logic during the tone
-     -
-     - 3.941
-     - µW
-     - tone
-   * - Trim code chosen at 1.2 V and 27 °C
-     - 15
-     - 15
-     -
-     - trim
-   * - Slope error after trim, worst extreme
-     - 0.36
-     - 0.355
-     - %
-     - trim
-   * - Damped-integration corner
-     - 3.33
-     - 3.328
-     - kHz
-     - trim
-   * - SNDR of the model, mismatch samples 1 and 2
-     -
-     - 47.29, 49.39
-     - dB
-     - model
-   * - Model first image over 8192 clocks, samples 1 and 2
-     -
-     - -59.72, -58.57
-     - dBc
-     - model
-
 Mismatch at tt
 ~~~~~~~~~~~~~~
 
@@ -469,9 +379,9 @@ Logic
 -----
 
 The differentiator is synthesised and routed by the OpenROAD flow scripts
-with a 1 µs clock. Run C times the routed netlist at the kit's slow Liberty
-(1.08 V, 125 °C) and fast Liberty (1.32 V, -40 °C) with a 5% derate on
-every cell and net, early and late.
+with a 1 µs clock. The flow bench of run A times the routed netlist at the
+kit's slow Liberty (1.08 V, 125 °C) and fast Liberty (1.32 V, -40 °C) with a
+5% derate on every cell and net, early and late.
 
 .. list-table::
    :header-rows: 1
@@ -486,42 +396,42 @@ every cell and net, early and late.
      - 0
      - 0
      -
-     - C
+     - A
    * - Worst setup slack (slow)
      - at least 0
      - 494.15
      - ns
-     - C
+     - A
    * - Worst hold slack (fast)
      - at least 0
      - 0.12
      - ns
-     - C
+     - A
    * - Worst recovery slack from the synchroniser (slow)
      -
      - 998.38
      - ns
-     - C
+     - A
    * - Worst removal slack from the synchroniser (fast)
      -
      - 0.26
      - ns
-     - C
+     - A
    * - Self-checking bench failures
      - 0
      - 0
      -
-     - D
+     - A
    * - Unknown outputs after reset
      - 0
      - 0
      -
-     - D
+     - A
    * - Power during the tone at tt
      -
      - 3.941
      - µW
-     - B
+     - A
 
 Area
 ----
@@ -535,7 +445,7 @@ spacing, wells and guard rings, which is the ratio that the drawn core
 shows (26,311 µm² drawn against 12,769 µm² of devices). The two 10 pF MIM
 capacitors of the switch rails are placed over the core and add no area.
 The logic's area is the die that the flow's floorplan gives for a core
-utilisation of 35% (run C).
+utilisation of 35% (flow bench of run A).
 
 .. list-table::
    :header-rows: 1

@@ -8,14 +8,14 @@ import numpy as np
 from .waveform import MeasurementError
 
 BITS = 6
-FIRST_PULSE = 2e-6       # N bits 0 to 5, then P bits 0 to 5
+FIRST_PULSE = 2e-6       # bits 0 to 5 of one side
 PULSE_SPACING = 2e-6
 PULSE_WIDTH = 1e-6
 PASSIVES_FREQUENCY = 1e3
 
 
-def pulse_start(side, bit):
-    return FIRST_PULSE + PULSE_SPACING * ((0 if side == "n" else BITS) + bit)
+def pulse_start(bit):
+    return FIRST_PULSE + PULSE_SPACING * bit
 
 
 def _crossing(time, values, start, level):
@@ -27,11 +27,11 @@ def _crossing(time, values, start, level):
     return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
 
 
-def bit_cells(time, current):
-    """Current, edge delay and extra charge of each bit from the array run.
+def bit_cells(time, current, side):
+    """Current, edge delay and extra charge of each bit of one side from its array run.
 
     current is the array's current into sum with sum held at vcm, while each
-    bit of each side is on for one clock in turn. A bit's current is its mean
+    bit of side ("n" or "p") is on for one clock in turn. A bit's current is its mean
     over the last 40% of its pulse, its delay the mean of the 50% crossings
     after the pulse's two edges, and its charge what the pulse delivers
     beyond current times width. N currents leave sum, so their sign is
@@ -43,7 +43,9 @@ def bit_cells(time, current):
         raise MeasurementError("the array run has too few points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
         raise MeasurementError("the array run holds NaN values or a time axis that does not rise")
-    last = pulse_start("p", BITS - 1) + PULSE_SPACING
+    if side not in ("n", "p"):
+        raise MeasurementError(f"no array side {side!r}")
+    last = pulse_start(BITS - 1) + PULSE_SPACING
     if time[0] > 0 or time[-1] < last - 0.1e-6:
         raise MeasurementError("the array run does not cover every pulse")
 
@@ -52,24 +54,24 @@ def bit_cells(time, current):
         raise MeasurementError("the array run has no idle window before the first pulse")
     baseline = float(np.mean(current[idle]))
 
+    sign = -1.0 if side == "n" else 1.0
+    level = sign * (current - baseline)
     parameters = {}
-    for side, sign in (("n", -1.0), ("p", 1.0)):
-        for bit in range(BITS):
-            start = pulse_start(side, bit)
-            flat = (time > start + 0.6 * PULSE_WIDTH) & (time < start + 0.95 * PULSE_WIDTH)
-            window = (time > start - 0.1e-6) & (time < start + PULSE_SPACING - 0.1e-6)
-            if np.count_nonzero(flat) < 2 or np.count_nonzero(window) < 10:
-                raise MeasurementError(f"too few points in the pulse of {side} bit {bit}")
-            level = sign * (current - baseline)
-            cell = float(np.mean(level[flat]))
-            if not cell > 0:
-                raise MeasurementError(f"{side} bit {bit} drives {cell:.3g} A, of the wrong sign")
-            rise = _crossing(time, level, start, cell / 2) - start
-            fall = _crossing(time, -level, start + PULSE_WIDTH, -cell / 2) - (start + PULSE_WIDTH)
-            charge = float(np.trapezoid(level[window], time[window])) - cell * PULSE_WIDTH
-            parameters[f"{side}_current_{bit}"] = cell
-            parameters[f"{side}_delay_{bit}"] = max(0.0, (rise + fall) / 2)
-            parameters[f"{side}_charge_{bit}"] = charge
+    for bit in range(BITS):
+        start = pulse_start(bit)
+        flat = (time > start + 0.6 * PULSE_WIDTH) & (time < start + 0.95 * PULSE_WIDTH)
+        window = (time > start - 0.1e-6) & (time < start + PULSE_SPACING - 0.1e-6)
+        if np.count_nonzero(flat) < 2 or np.count_nonzero(window) < 10:
+            raise MeasurementError(f"too few points in the pulse of {side} bit {bit}")
+        cell = float(np.mean(level[flat]))
+        if not cell > 0:
+            raise MeasurementError(f"{side} bit {bit} drives {cell:.3g} A, of the wrong sign")
+        rise = _crossing(time, level, start, cell / 2) - start
+        fall = _crossing(time, -level, start + PULSE_WIDTH, -cell / 2) - (start + PULSE_WIDTH)
+        charge = float(np.trapezoid(level[window], time[window])) - cell * PULSE_WIDTH
+        parameters[f"{side}_current_{bit}"] = cell
+        parameters[f"{side}_delay_{bit}"] = max(0.0, (rise + fall) / 2)
+        parameters[f"{side}_charge_{bit}"] = charge
     return parameters
 
 

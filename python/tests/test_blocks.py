@@ -12,22 +12,22 @@ DELAY = 0.3e-9
 TAU = 5e-9
 
 
-def array_run(currents, charges=None, baseline=2e-12):
-    """Current into sum for one-clock pulses of each bit, first-order edges, N negative."""
+def array_run(side, currents, charges=None, baseline=2e-12):
+    """Current into sum for one-clock pulses of each bit of a side, first-order edges, N negative."""
     charges = charges or {}
-    time = np.linspace(0, pulse_start("p", BITS - 1) + PULSE_SPACING, 400001)
+    sign = -1.0 if side == "n" else 1.0
+    time = np.linspace(0, pulse_start(BITS - 1) + PULSE_SPACING, 200001)
     current = np.full_like(time, baseline)
-    for side, sign in (("n", -1.0), ("p", 1.0)):
-        for bit in range(BITS):
-            start = pulse_start(side, bit)
-            level = currents[f"{side}_{bit}"]
-            rise = np.clip(time - start - DELAY, 0, None)
-            fall = np.clip(time - start - PULSE_WIDTH - DELAY, 0, None)
-            current += sign * level * ((1 - np.exp(-rise / TAU)) * (rise > 0) - (1 - np.exp(-fall / TAU)) * (fall > 0))
-            charge = charges.get(f"{side}_{bit}", 0.0)
-            if charge:
-                spike = (time > start + 20e-9) & (time < start + 30e-9)
-                current[spike] += sign * charge / 10e-9
+    for bit in range(BITS):
+        start = pulse_start(bit)
+        level = currents[f"{side}_{bit}"]
+        rise = np.clip(time - start - DELAY, 0, None)
+        fall = np.clip(time - start - PULSE_WIDTH - DELAY, 0, None)
+        current += sign * level * ((1 - np.exp(-rise / TAU)) * (rise > 0) - (1 - np.exp(-fall / TAU)) * (fall > 0))
+        charge = charges.get(f"{side}_{bit}", 0.0)
+        if charge:
+            spike = (time > start + 20e-9) & (time < start + 30e-9)
+            current[spike] += sign * charge / 10e-9
     return time, current
 
 
@@ -38,8 +38,8 @@ def binary(unit=UNIT):
 def test_bit_cells_known_currents_delays_and_charges():
     currents = binary()
     currents["p_3"] *= 1.02
-    time, current = array_run(currents, {"n_5": 1e-16})
-    cells = bit_cells(time, current)
+    cells = bit_cells(*array_run("n", currents, {"n_5": 1e-16}), "n")
+    cells.update(bit_cells(*array_run("p", currents), "p"))
     for side in "np":
         for bit in range(BITS):
             assert cells[f"{side}_current_{bit}"] == pytest.approx(currents[f"{side}_{bit}"], rel=1e-4)
@@ -52,27 +52,32 @@ def test_bit_cells_known_currents_delays_and_charges():
 def test_bit_cells_catch_a_half_bit():
     currents = binary()
     currents["n_3"] /= 2
-    cells = bit_cells(*array_run(currents))
+    cells = bit_cells(*array_run("n", currents), "n")
     assert cells["n_current_3"] == pytest.approx(4 * UNIT, rel=1e-4)
 
 
 def test_bit_cells_fail_on_a_swapped_sign():
     currents = binary()
-    time, current = array_run(currents)
-    start = pulse_start("p", 2)
+    time, current = array_run("p", currents)
+    start = pulse_start(2)
     window = (time > start - 0.1e-6) & (time < start + PULSE_SPACING - 0.1e-6)
     current[window] = -current[window] + 2 * 2e-12
     with pytest.raises(MeasurementError, match="wrong sign"):
-        bit_cells(time, current)
+        bit_cells(time, current, "p")
+    # a whole side read as the other
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        bit_cells(*array_run("n", currents), "p")
 
 
 def test_bit_cells_fail_on_short_or_garbled_runs():
-    time, current = array_run(binary())
+    time, current = array_run("n", binary())
     with pytest.raises(MeasurementError):
-        bit_cells(time[: time.size // 2], current[: time.size // 2])
+        bit_cells(time[: time.size // 2], current[: time.size // 2], "n")
+    with pytest.raises(MeasurementError):
+        bit_cells(time, current, "x")
     current[1000] = np.nan
     with pytest.raises(MeasurementError):
-        bit_cells(time, current)
+        bit_cells(time, current, "n")
 
 
 PASSIVES_LOG = """

@@ -8,7 +8,8 @@ output joins consecutive samples by ramps and its images fall as
 (sin x/x)², 59.6 dB under the tone for the first image of a tone at fclk/32.
 A 4.8 MΩ leak resistor across the integrating capacitor holds the output's
 mean at vcm, so the DAC is AC-coupled above about 3.3 kHz. No reconstruction
-filter is needed, and the macro draws about 9 µW without its logic.
+filter is needed, and the macro draws about 12.7 µW with its logic at
+typical.
 
 ```
  code[7:0] ─┐                        n_on[5:0]
@@ -25,28 +26,48 @@ filter is needed, and the macro draws about 9 µW without its logic.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` on a clean clone
-of commit 6ceee1a (`signoff run signoff/elaramp.toml`, then
-`signoff run signoff/elaramp_cells.toml`), with every analog block as
-transistors, the differentiator co-simulated from its RTL, and the
-current-cell core `elaramp_cells` as extracted from its layout (capacitance
+of commit 2151fd3 (`signoff run signoff/elaramp.toml`, then
+`signoff run signoff/elaramp_cells.toml`). Every analog block runs as
+transistors, the differentiator is co-simulated from its RTL, and the
+current-cell core `elaramp_cells` is extracted from its layout (capacitance
 only). The other blocks are simulated from their schematics with estimated
-wire loads. No figure is from the model yet. The slope figures are the worst
-of the four supply and temperature extremes, each trimmed once at 1.2 V and
-27 C.
+wire loads. The SNDR and the model's image come from the real-number model,
+whose parameters come from block runs of the same netlists at the same
+corner and sample. The logic's figures come from Icarus and from the
+OpenROAD flow. The slope figures are the worst of the four supply and
+temperature extremes, each trimmed once at 1.2 V and 27 C.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Ramp error, settled levels (LSB) | at most 1.0 | 0.304 | 0.074 | 0.396 | ramp |
-| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.57 | -58.30 | -59.02 | tone |
-| Leak settling over the record (LSB) | printed | 0.018 | -0.036 | 0.116 | tone |
-| Power during the tone (µW) | at most 25, stretch 12 (tt) | 8.74 | 7.79 | 10.05 | tone |
-| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.0 | 74.9 | 66.7 | stab |
-| Trim code chosen at 1.2 V and 27 C | | 15 | 6 | 26 | trim |
-| Slope error after trim, worst extreme (%) | at most 1.5 | 0.36 | 0.09 | 0.32 | trim |
-| Slope error before trim, worst extreme (%) | printed | 0.77 | 9.69 | 10.00 | trim |
-| Damped-integration corner, at the corner (kHz) | 2 to 6 | 3.33 | 2.49 | 4.93 | trim |
-| Wake-up after the supplies start (µs) | at most 60 | 54.5 | 54.5 | 46.5 | powerup |
-| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.17 | 0.34 | 0.08 | powerup_noclock |
+| Figure | Limit | tt | slow | fast | Bench | From |
+|---|---|---|---|---|---|---|
+| Ramp error, settled levels (LSB) | at most 1.0 | 0.304 | 0.074 | 0.396 | ramp | transistors |
+| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.57 | -58.30 | -59.02 | tone | transistors |
+| First image of the model on the same record (dBc) | printed | -58.57 | -58.35 | -59.01 | tone | model |
+| Model image against the transistors (dB) | at most 3 | 0.01 | 0.04 | 0.01 | tone | both |
+| Leak settling over the record (LSB) | printed | 0.018 | -0.036 | 0.116 | tone | transistors |
+| Power of the analog circuit during the tone (µW) | printed | 8.744 | 7.794 | 10.048 | tone | transistors |
+| Power of the logic during the tone (µW) | printed | 3.941 | 3.286 | 5.068 | tone | OpenSTA |
+| Total power during the tone (µW) | at most 25, stretch 12 (tt) | 12.685 | 11.080 | 15.116 | tone | both |
+| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.0 | 74.9 | 66.7 | stab | transistors |
+| Trim code chosen at 1.2 V and 27 C | | 15 | 6 | 26 | trim | transistors |
+| Slope error after trim, worst extreme (%) | at most 1.5 | 0.355 | 0.085 | 0.318 | trim | transistors |
+| Slope error before trim, worst extreme (%) | printed | 0.77 | 9.69 | 10.00 | trim | transistors |
+| Damped-integration corner, at the corner (kHz) | 2 to 6 | 3.33 | 2.49 | 4.93 | trim | transistors |
+| Wake-up after the supplies start (µs) | at most 60 | 54.5 | 54.5 | 46.5 | powerup | transistors |
+| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.17 | 0.34 | 0.08 | powerup_noclock | transistors |
+| SNDR, DC to fclk/2, worst of ten mismatch samples (dB) | at least 44 | 47.29 | | | model | model |
+| Logic bench failures | 0 | 0 | | | logic | RTL and model |
+| Outputs unknown after reset | 0 | 0 | | | logic | RTL |
+| Routing and antenna violations | 0 | 0 | | | flow | routed netlist |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 494.15 | | | flow | routed netlist |
+| Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.12 | | | flow | routed netlist |
+
+The SNDR of the ten samples lies between 47.29 and 51.41 dB. The flow's
+worst removal slack from the reset synchroniser is 0.26 ns (fast) and its
+worst recovery slack 998.38 ns (slow). The logic's power at each corner is
+OpenSTA's with that process's Liberty (typical 1.2 V 25 C, slow 1.08 V
+125 C, fast 1.32 V -40 C). The total power at tt meets the 25 µW limit and
+misses the 12 µW stretch by 0.685 µW. Of the logic's 3.94 µW, the 28
+registers take 1.87 µW and the clock tree 0.42 µW.
 
 The same run judged the drawn core alone in its own configuration: DRC
 clean, LVS match, and bit 4's P to N current ratio within 0.61% of 1 over
@@ -55,21 +76,20 @@ The full-scale P to N ratio of those samples lies within 0.9963 to 1.0046.
 The longer P units moved the systematic P to N ratio: the ramp error at tt
 is 0.30 LSB against 0.10 LSB with 14 µm units.
 
-`make ramp-mismatch` on this revision (22 µm P units, core extracted) misses
-1.0 LSB on two of ten samples at 1.2 V (1.006 and 1.010 LSB) and one at
-1.32 V (1.097 LSB); with 14 µm units four and five samples missed, worst
-2.19 LSB. These three misses stay on the pending list. `make trim-mismatch`
-on fb2b16d (the same circuit, core extracted) kept all ten samples within
-the slope row at the four supply and temperature extremes, worst 0.54%
-(sample 3 at 1.08 V and 70 C). `make crossings` on fb2b16d (core extracted)
-met stab, ramp and trim at all five crossings. The smallest margin there is the ramp at
-fast, 1.08 V and 70 C (0.74 LSB).
+`make ramp-mismatch` on fb2b16d (22 µm P units, core extracted, the same
+circuit) misses 1.0 LSB on two of ten samples at 1.2 V (1.006 and
+1.010 LSB) and one at 1.32 V (1.097 LSB); with 14 µm units four and five
+samples missed, worst 2.19 LSB. These three misses stay on the pending list.
+`make trim-mismatch` on fb2b16d kept all ten samples within the slope row at
+the four supply and temperature extremes, worst 0.54% (sample 3 at 1.08 V
+and 70 C). `make crossings` on fb2b16d (core extracted) met stab, ramp and
+trim at all five crossings. The smallest margin there is the ramp at fast,
+1.08 V and 70 C (0.74 LSB).
 
-The power counts both supply pins, iref times vdd and the power exchanged
-with vcm and vdump, but not yet the logic's own share, which is to come from
-OpenSTA on the synthesised netlist. The SNDR on the model, the model's
-agreement with the transistors, the logic bench and the flow are not built
-yet and are on the pending list.
+The power counts both supply pins, iref times vdd, the power exchanged with
+vcm and vdump, and the logic's share from OpenSTA on the routed netlist with
+the tone's own switching activity. The datasheet, `doc/datasheet.rst`,
+gives the characteristics with their runs, the trim, the area and the plots.
 
 ## Current-cell core
 
