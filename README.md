@@ -121,7 +121,9 @@ make test
 `make signoff` runs the whole sign-off, `signoff run` on each configuration
 in `signoff/`. `make layout` draws the core into `build/layout/`.
 `make ramp-mismatch`, `make trim-mismatch` and `make crossings` run the
-longer sweeps outside CI and write their records to `doc/`.
+longer sweeps outside CI and write their records to `doc/`. `make plots`
+redraws the datasheet's plots from a sign-off run's folder (it installs
+matplotlib for itself), and `make check-model` runs the model's tests.
 The project needs the `signoff` tool, ngspice 45 with d_cosim and Icarus
 Verilog, Icarus Verilog 13, Magic, Netgen, Yosys, OpenROAD with OpenSTA and
 the OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module (as
