@@ -202,8 +202,8 @@ needed code lies outside the bank. The tester's command is
 Electrical characteristics
 --------------------------
 
-Each figure names its run in the last column, and says whether it came from
-the transistors, the model or the logic's tools.
+Every figure below comes from one run, A, and the last column says whether
+it came from the transistors, the model or the logic's tools.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ the transistors, the model or the logic's tools.
    * - Run
      - Description
    * - A
-     - CI run on commit 2151fd3: ``bash .ci/run`` on a clean clone, the whole
+     - CI run on commit 44f44a5: ``bash .ci/run`` on a clean clone, the whole
        sign-off at tt, slow and fast. The circuit runs as transistors with the
        current-cell core ``elaramp_cells`` extracted from its layout
        (capacitance only), the other blocks from their schematics with
@@ -221,10 +221,6 @@ the transistors, the model or the logic's tools.
        netlists at the same corner and mismatch sample. The logic's power
        comes from OpenSTA on the routed netlist with the tone's activity,
        with the process's Liberty at each corner.
-   * - B
-     - ``signoff sim`` of the stab, ramp and trim benches at tt on commit
-       2151fd3 with the curves written out for the plots; their figures equal
-       run A's.
 
 Typ is the figure at tt, or for the SNDR the mean of the ten samples. Min and
 max are taken over tt, slow and fast, or over the samples. The slope rows
@@ -266,8 +262,8 @@ fclk/32 with the leak on and trim code 16.
      - A, model
    * - Model first image against the transistors
      - at most 3
-     - 0.01
-     - 0.01
+     - 0.00
+     - 0.00
      - 0.04
      - dB
      - A, both
@@ -366,12 +362,12 @@ Mismatch at tt
 ~~~~~~~~~~~~~~
 
 The sweeps below ran ten fixed-seed mismatch samples at tt outside CI, on
-the circuit of run A with the core extracted. In the ramp mismatch record,
-the ramp error lies between 0.15 and 1.01 LSB at 1.2 V and between 0.12 and
-1.10 LSB at 1.32 V, so three of the twenty runs miss 1.0 LSB, all at code 0
-after the fall from 255. This miss is open. In the trim mismatch record (commit
-fb2b16d), every sample stays within the slope row at the four supply and
-temperature extremes, worst 0.54% at 1.08 V and 70 °C. Run A also judged the
+commit fb2b16d, whose circuit is that of run A, with the core extracted. In
+the ramp mismatch record, the ramp error lies between 0.15 and 1.01 LSB at
+1.2 V and between 0.12 and 1.10 LSB at 1.32 V, so three of the twenty runs
+miss 1.0 LSB, all at code 0 after the fall from 255. This miss is open. In
+the trim mismatch record, every sample stays within the slope row at the
+four supply and temperature extremes, worst 0.54% at 1.08 V and 70 °C. Run A also judged the
 drawn core alone: bit 4's P to N current ratio lies within 0.61% of 1 over
 ten samples at each corner, against a limit of 1.06%.
 
@@ -512,27 +508,26 @@ checks each plot against its bench's figure. The plot's name in
 .. figure:: tone_spectrum.png
 
    Spectrum of the tone at tt on the transistors and on the model, over the
-   tone bench's 32-clock record (plot ``tone``, run B).
+   tone bench's 32-clock record (plot ``tone``, run A).
 
 .. figure:: ramp_tt.png
 
    Output of the ramp bench at tt with the leak off, and the error of each
-   settled level against the ideal accumulated code (plot ``ramp``, run B).
+   settled level against the ideal accumulated code (plot ``ramp``, run A).
 
 .. figure:: loop_gain.png
 
    Integrator loop gain and phase at tt for trim codes 0 and 31, by Tian's
-   method at the op-amp output (plot ``stab``, run B).
+   method at the op-amp output (plot ``stab``, run A).
 
 .. figure:: slope_error.png
 
    Slope error after one trim at 1.2 V and 27 °C, at the four supply and
-   temperature extremes (plot ``trim``, run B, tt only until run E).
+   temperature extremes, at each corner (plot ``trim``, run A).
 
 .. figure:: sndr_samples.png
 
-   SNDR of the model at tt for each mismatch sample (plot ``sndr``, run B,
-   two of the ten samples until run E).
+   SNDR of the model at tt for each mismatch sample (plot ``sndr``, run A).
 
 .. figure:: elaramp_cells.png
 

@@ -26,7 +26,7 @@ typical.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` on a clean clone
-of commit 2151fd3 (`signoff run signoff/elaramp.toml`, then
+of commit 44f44a5 (`signoff run signoff/elaramp.toml`, then
 `signoff run signoff/elaramp_cells.toml`). Every analog block runs as
 transistors, the differentiator is co-simulated from its RTL, and the
 current-cell core `elaramp_cells` is extracted from its layout (capacitance
@@ -42,7 +42,7 @@ temperature extremes, each trimmed once at 1.2 V and 27 C.
 | Ramp error, settled levels (LSB) | at most 1.0 | 0.304 | 0.074 | 0.396 | ramp | transistors |
 | First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.57 | -58.30 | -59.02 | tone | transistors |
 | First image of the model on the same record (dBc) | printed | -58.57 | -58.35 | -59.01 | tone | model |
-| Model image against the transistors (dB) | at most 3 | 0.01 | 0.04 | 0.01 | tone | both |
+| Model image against the transistors (dB) | at most 3 | 0.00 | 0.04 | 0.01 | tone | both |
 | Leak settling over the record (LSB) | printed | 0.018 | -0.036 | 0.116 | tone | transistors |
 | Power of the analog circuit during the tone (µW) | printed | 8.744 | 7.794 | 10.048 | tone | transistors |
 | Power of the logic during the tone (µW) | printed | 3.941 | 3.286 | 5.068 | tone | OpenSTA |
