@@ -53,8 +53,9 @@ not met, it is on the pending list (``signoff/pending``).
        0.5 dB and 5 degrees, or the bench fails), and every bit's current,
        edge delay and switching charge come from an array transient with
        ``sum`` held at vcm, all at the bench's own corner and sample (see
-       C1). At tt the array run reads switching charges under 4e-4 of a
-       clock's charge and edge delays near 0.2 ns.
+       C1). In the tone bench at tt (CI run on 44f44a5, core extracted)
+       the array runs read switching charges under 7e-4 of a clock's
+       charge and edge delays of 0.14 ns to 0.25 ns.
      - ``tone`` bench model_error_db at every corner (row model_agreement).
        ``make check-model`` holds the model's first image to the loop
        equations within 0.15 dB and catches the planted fault

@@ -66,8 +66,9 @@ worst removal slack from the reset synchroniser is 0.26 ns (fast) and its
 worst recovery slack 998.38 ns (slow). The logic's power at each corner is
 OpenSTA's with that process's Liberty (typical 1.2 V 25 C, slow 1.08 V
 125 C, fast 1.32 V -40 C). The total power at tt meets the 25 µW limit and
-misses the 12 µW stretch by 0.685 µW. Of the logic's 3.94 µW, the 28
-registers take 1.87 µW and the clock tree 0.42 µW.
+misses the 12 µW stretch by 0.685 µW. Of the logic's 3.94 µW at tt, the
+28 registers take 1.87 µW and the clock tree 0.42 µW (OpenSTA's report in
+the tone bench's run at tt of the same CI run).
 
 The same run judged the drawn core alone in its own configuration: DRC
 clean, LVS match, and bit 4's P to N current ratio within 0.61% of 1 over
