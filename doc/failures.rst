@@ -274,3 +274,13 @@ instants, which the simulator takes as breakpoints, so a 20 ns print step
 keeps every edge resolved. With the pulses 2 µs apart instead of 4 µs the
 run takes about 2 minutes, and the charge after each pulse still settles
 within the window.
+
+Block run settings overridden by the deck's defaults
+----------------------------------------------------
+
+When the array run was split into one run for each side, the P run read
+currents of the wrong sign, because the settings written ahead of the
+deck's body lost to the body's own ``.param`` defaults (the last ``.param``
+wins). The bit cell measurement refused the run. The settings now follow the
+body, just ahead of its ``.control`` line, and the model bench then gave the
+figures of the unsplit run.
