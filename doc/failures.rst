@@ -282,5 +282,6 @@ When the array run was split into one run for each side, the P run read
 currents of the wrong sign, because the settings written ahead of the
 deck's body lost to the body's own ``.param`` defaults (the last ``.param``
 wins). The bit cell measurement refused the run. The settings now follow the
-body, just ahead of its ``.control`` line, and the model bench then gave the
-figures of the unsplit run.
+body, just ahead of its ``.control`` line. The model bench then gave the
+SNDR of the unsplit run within 0.01 dB on every sample (the CI runs on 2151fd3
+and 44f44a5).
