@@ -439,7 +439,11 @@ each MIM capacitor and the body of each resistor, times the number of
 devices. The estimate multiplies this device area by 2 to allow for wiring,
 spacing, wells and guard rings, which is the ratio that the drawn core
 shows (26,311 µm² drawn against 12,769 µm² of devices). The two 10 pF MIM
-capacitors of the switch rails are placed over the core and add no area.
+capacitors of the switch rails in ``elaramp_drivers`` (81.6 µm square each)
+are not drawn and are not in the core's extraction. They are counted in
+their own row below at their plate area, 6,659 µm² each, with no allowance
+for wiring, and the estimate assumes that they are not placed over other
+blocks.
 The logic's area is the die that the flow's floorplan gives for a core
 utilisation of 35% (flow bench of run A).
 
@@ -477,6 +481,11 @@ utilisation of 35% (flow bench of run A).
      - 759
      - 1,500
      -
+   * - switch-rail capacitors of elaramp_drivers
+     - estimate, not drawn
+     - 13,317
+     - 13,317
+     - two plates of 81.6 µm by 81.6 µm
    * - elaramp_leak
      - estimate
      - 737
