@@ -77,9 +77,10 @@ crossings: all deps
 	$(PYTHON) bench/records.py crossings $(addprefix build/crossings/,$(CROSSINGS)) > doc/crossings.rst; \
 	  status=$$?; cat doc/crossings.rst; exit $$status
 
-# the drawn core from the kit's PCells, and its picture in doc/ from the same script
+# the drawn core and op-amp from the kit's PCells, and their pictures in doc/ from the same scripts
 layout:
 	$(PYTHON_EXE) layout/elaramp_cells.py build/layout/elaramp_cells.gds
+	$(PYTHON_EXE) layout/elaramp_opamp.py build/layout/elaramp_opamp.gds
 
 # every bit's units centred on their array, which lvs cannot see
 check-layout:
@@ -87,6 +88,7 @@ check-layout:
 
 layout-png:
 	$(PYTHON_EXE) layout/elaramp_cells.py build/layout/elaramp_cells.gds --png doc/elaramp_cells.png
+	$(PYTHON_EXE) layout/elaramp_opamp.py build/layout/elaramp_opamp.gds --png doc/elaramp_opamp.png
 
 # datasheet plots into doc/, from a signoff run's folder or from signoff sim --out folders
 # (RUN="build/a build/b"); matplotlib is needed here only, so CI does not install it

@@ -30,11 +30,4 @@ XRZ first miller vss rppd w=0.5u l=58u b=0
 * 2.9 pF puts the loop crossing near 350 kHz
 XCC miller out cap_cmim w=43.95u l=43.95u
 
-* wire load estimates
-CW1 out vss 20f
-CW2 first vss 10f
-CW3 ibias vss 10f
-CW4 inn vss 5f
-CW5 inp vss 5f
-
 .ends elaramp_opamp
