@@ -285,3 +285,18 @@ wins). The bit cell measurement refused the run. The settings now follow the
 body, just ahead of its ``.control`` line. The model bench then gave the
 SNDR of the unsplit run within 0.01 dB on every sample (the CI runs on 2151fd3
 and 44f44a5).
+
+Short verticals in the op-amp's channel
+---------------------------------------
+
+The first drawn op-amp had two Metal3 minimum-area errors (M3.d, 0.144 µm²).
+The verticals of ``inp`` and ``inn`` each meet a single gate track, so they
+were only 0.3 µm long. Every vertical now runs 0.3 µm past its outer tracks.
+
+Open nulling resistor in the op-amp
+-----------------------------------
+
+LVS of the first drawn op-amp found ``first`` split in two, with the nulling
+resistor's upper head on its own net. The Metal2 stub from the head ended on
+the vertical of ``first`` without a Via2. The via was added, and the same
+slip is kept as the lvs fault ``rz_head_open`` of the op-amp's configuration.
