@@ -17,7 +17,7 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
     "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0),
     "nwell": (31, 0), "metal3.pin": (30, 2), "metal3.text": (30, 25),
 }
