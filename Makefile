@@ -61,7 +61,8 @@ trim-mismatch: all deps
 	  status=$$?; cat doc/trim_mismatch.txt; exit $$status
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
-# Every crossing names its supply and temperature, so the trim runs once.
+# Every crossing names its supply and temperature, so the trim runs once and
+# ELARAMP_TRIM_WHOLE makes that run measure both the slopes and the leak corner.
 CROSSINGS ?= slow_cold fast_low_supply slow_hot_high_supply ss_passives_fast ff_passives_slow
 crossing_slow_cold = --corner slow --at vdd=1.08 --at temp=0
 crossing_fast_low_supply = --corner fast --at vdd=1.08 --at temp=70
@@ -71,7 +72,7 @@ crossing_ff_passives_slow = --corner ff_passives_slow --at vdd=1.32 --at temp=70
 
 crossings: all deps
 	rm -rf build/crossings && mkdir -p build/crossings
-	$(foreach crossing,$(CROSSINGS),$(SIGNOFF) sim bench/crossings.toml stab ramp trim \
+	$(foreach crossing,$(CROSSINGS),ELARAMP_TRIM_WHOLE=1 $(SIGNOFF) sim bench/crossings.toml stab ramp trim \
 	  $(crossing_$(crossing)) -j $(JOBS) --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1; \
 	  echo "exit status $$?" >> build/crossings/$(crossing).log;)
 	$(PYTHON) bench/records.py crossings $(addprefix build/crossings/,$(CROSSINGS)) > doc/crossings.rst; \
