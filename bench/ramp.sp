@@ -6,9 +6,11 @@ elaramp ramp: settled levels after each step, leak off, from reset
 .include $ROOT/tests/cases/ramp_stimulus.sp
 .options method=gear reltol=1e-4
 
+* the print step caps the time step, and at 20 ns the full-scale jumps leave
+* their settled levels up to 0.13 LSB off the 5 ns ones
 .control
 save v(out)
-tran 20n 116.75u
+tran 5n 116.75u
 wrdata ramp_out.txt v(out)
 .endc
 .end

@@ -49,7 +49,7 @@ logic = background.submit(logic_power, LOGIC_CORNER[os.environ["SIGNOFF_PROCESS"
 supplies = ["i(vdda)", "i(vddd)", "i(vref_supply)"]
 exchanged = ["i(vcm)", "i(vdump)"]
 time, values = simulate("tone", sequence, stop_time(sequence), ["v(out)", "v(vdda)"] + supplies + exchanged,
-                        trim_code=TRIM_CODE, leak_on=1)
+                        trim_code=TRIM_CODE, leak_on=1, step=20e-9)
 out, vdda = values[0], values[1]
 
 samples = resample(time, out, start, stop, record_clocks * POINTS_PER_CLOCK)

@@ -285,3 +285,16 @@ wins). The bit cell measurement refused the run. The settings now follow the
 body, just ahead of its ``.control`` line. The model bench then gave the
 SNDR of the unsplit run within 0.01 dB on every sample (the CI runs on 2151fd3
 and 44f44a5).
+
+Ramp bench at a 20 ns print step
+--------------------------------
+
+The ramp deck had recorded at 20 ns since the first cut, where it read
+0.327 LSB against 0.300 LSB at 5 ns. On the circuit of 415f295 (core
+extracted) the same comparison at tt read 0.304 LSB at 20 ns and 0.177 LSB
+at 5 ns. The two records agree within 3 µV up to the bit 3 steps and then
+part with every large step, by 65 µV after the jump to 255, 100 µV after the
+fall to 0 and 148 µV after the second jump, which the leak-off integrator
+keeps. The print step caps the time step, and the coarser step integrates the
+charge of the 63-code steps less exactly. The ramp deck records at 5 ns
+again, and its run at tt takes 11.7 minutes instead of 6.3.

@@ -1,0 +1,87 @@
+Print step
+==========
+
+In an ngspice transient the print step also caps the time step, so a whole
+circuit run at a 5 ns print step takes about one and a half to two times as
+long as one at 20 ns. The trim and power-up benches record at 20 ns. The tone
+bench records at 20 ns after the comparison below, and the ramp bench at 5 ns,
+because the comparison moved its figure by more than 0.05 LSB.
+
+Comparison at tt
+----------------
+
+Each figure comes from one ``signoff sim signoff/elaramp.toml BENCH --corner tt``
+run. The 5 ns runs are of commit 415f295, with the ramp deck's ``tran`` line
+set to 5 ns for that run only. The 20 ns runs are of the files of commit
+90d7cc0, whose ramp deck records at 20 ns, with the tone bench's print step
+set to 20 ns. The core (elaramp_cells) is extracted, capacitance only, the
+other blocks are schematic with estimated wire loads, and the differentiator
+is co-simulated from its RTL. The model figures come from the tone run's own
+block runs, which keep their own print steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - 5 ns
+     - 20 ns
+     - Change
+     - Allowed change
+   * - ramp ``error_lsb`` (LSB)
+     - 0.1772
+     - 0.3041
+     - 0.1269
+     - 0.05
+   * - tone ``image_dbc`` (dBc)
+     - -58.57
+     - -58.56
+     - 0.01
+     - 0.1
+   * - tone ``model_image_dbc`` (dBc)
+     - -58.57
+     - -58.57
+     - 0
+     - 0.1
+   * - tone ``model_error_db`` (dB)
+     - 0.00
+     - 0.01
+     - 0.01
+     - 0.1
+   * - tone ``tone_mv`` (mV)
+     - 123.871
+     - 123.871
+     - 0
+     -
+   * - tone ``analog_power_uw`` (µW)
+     - 8.744
+     - 8.744
+     - 0
+     -
+   * - tone ``logic_power_uw`` (µW)
+     - 3.941
+     - 3.941
+     - 0
+     -
+   * - tone ``power_uw`` (µW)
+     - 12.685
+     - 12.685
+     - 0
+     -
+   * - tone ``exchange_uw`` (µW)
+     - 0.0008
+     - 0.0008
+     - 0
+     -
+   * - tone ``settle_lsb`` (LSB)
+     - 0.0175
+     - 0.0192
+     - 0.0017
+     -
+
+The tone's figures move by at most 0.01 dB, so it records at 20 ns. The ramp's
+settled levels agree within 3 µV up to the bit 3 steps and part by 65 µV to
+148 µV after the full-scale jumps, which the leak-off integrator keeps, so the
+ramp records at 5 ns. The tone run took 11.9 minutes at 5 ns and 7.8 minutes
+at 20 ns, and the ramp run 11.7 minutes and 6.3 minutes, each the wall time
+of its run folder with one ngspice thread on a shared 8-core machine.
