@@ -3,16 +3,19 @@ Print step
 
 In an ngspice transient the print step also caps the time step, so a whole
 circuit run at a 5 ns print step takes about one and a half to two times as
-long as one at 20 ns. The trim and power-up benches record at 20 ns. The tone
-bench records at 20 ns after the comparison below, and the ramp bench at 5 ns,
-because the comparison moved its figure by more than 0.05 LSB.
+long as one at 20 ns. The trim, tone and power-up benches record at 20 ns. The
+ramp bench records at 5 ns, because the comparison below moved its figure by
+more than 0.05 LSB.
 
 Comparison at tt
 ----------------
 
 Each figure comes from one ``signoff sim signoff/elaramp.toml BENCH --corner tt``
-run. The 5 ns runs are of commit 415f295, with the ramp deck's ``tran`` line
-set to 5 ns for that run only. The 20 ns runs are of the files of commit
+run. The trim ran with ``--at vdd=1.32 --at temp=0`` at 5 ns, and its 20 ns
+figures are those of the same conditions in a run of the whole bench. The
+5 ns runs of the ramp and tone are of commit 415f295, with the ramp deck's
+``tran`` line set to 5 ns for that run only, and the trim's is of commit
+90d7cc0 with its step set to 5 ns. The 20 ns runs are of the files of commit
 90d7cc0, whose ramp deck records at 20 ns, with the tone bench's print step
 set to 20 ns. The core (elaramp_cells) is extracted, capacitance only, the
 other blocks are schematic with estimated wire loads, and the differentiator
@@ -33,6 +36,16 @@ block runs, which keep their own print steps.
      - 0.3041
      - 0.1269
      - 0.05
+   * - trim ``slope_error_pct`` at 1.32 V and 0 C (%)
+     - 0.3549
+     - 0.3550
+     - 0.0001
+     -
+   * - trim ``untrimmed_error_pct`` at 1.32 V and 0 C (%)
+     - 0.6845
+     - 0.6879
+     - 0.0034
+     -
    * - tone ``image_dbc`` (dBc)
      - -58.57
      - -58.56
@@ -79,9 +92,11 @@ block runs, which keep their own print steps.
      - 0.0017
      -
 
-The tone's figures move by at most 0.01 dB, so it records at 20 ns. The ramp's
+The tone's figures move by at most 0.01 dB and the trim's slopes by under
+0.004 %, so both record at 20 ns. The ramp's
 settled levels agree within 3 µV up to the bit 3 steps and part by 65 µV to
 148 µV after the full-scale jumps, which the leak-off integrator keeps, so the
 ramp records at 5 ns. The tone run took 11.9 minutes at 5 ns and 7.8 minutes
-at 20 ns, and the ramp run 11.7 minutes and 6.3 minutes, each the wall time
-of its run folder with one ngspice thread on a shared 8-core machine.
+at 20 ns, the ramp run 11.7 minutes and 6.3 minutes, and the trim run 10.0
+minutes and 4.9 minutes, each the wall time of its run folder with one
+ngspice thread on a shared 8-core machine.
