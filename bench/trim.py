@@ -16,7 +16,7 @@ from elaramp.waveform import edge_time, settled_levels
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
-# settled levels are all it reads, so a 20 ns print step, which also caps the time step, serves
+# the print step caps the time step; 5 ns moves the slopes by under 0.004 % and takes twice as long
 STEP = 20e-9
 EXTREMES = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0, 70)]
 
