@@ -6,10 +6,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from blocks import block_parameters
 from logic_power import logic_power
 from simulate import simulate
 
+from elaramp.agreement import record_difference
 from elaramp.model import run_model
 from elaramp.sequence import tone_sequence
 from elaramp.settling import period_drift
@@ -34,7 +37,11 @@ record_clocks = last - first
 
 
 def model_record():
-    """The model with this run's block parameters, on the same codes and record."""
+    """The model with this run's block parameters, on the same codes and record.
+
+    The model runs without its noise current, because the transistors are
+    silent in a transient.
+    """
     parameters, _ = block_parameters(TRIM_CODE, leak_on=1)
     return run_model(Path(os.environ["SIGNOFF_DIR"]) / "model", parameters, sequence, leak_on=1,
                      first_edge=first, points=POINTS_PER_CLOCK)
@@ -62,17 +69,28 @@ exchange_power = (abs(VCM * window_mean(time, values[5], start, stop))
                   + abs(VDUMP * window_mean(time, values[6], start, stop)))
 analog_power = supply_power + exchange_power
 
-model = tone_and_image(modelled.result(), record_clocks // PERIOD_CLOCKS, record_clocks)
+model_samples = modelled.result()
+model = tone_and_image(model_samples, record_clocks // PERIOD_CLOCKS, record_clocks)
+difference = record_difference(model_samples, samples, record_clocks // PERIOD_CLOCKS)
+
+# both records on the same instants, kept in the run folder for a look afterwards
+np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "records.txt", np.column_stack([samples, model_samples]),
+           header="transistors model (V)")
 logic_power_w = logic.result().total
 
 print(f"note: power counts vdda, vddd, iref from its supply, the power exchanged with vcm and vdump, "
       f"and the logic's share from OpenSTA on the routed netlist with this record's activity")
-print(f"note: the model takes its parameters from this run's array, passives and loop runs")
+print(f"note: the model takes its parameters from this run's array, passives and loop runs, "
+      f"and runs without noise because the transistors are silent in a transient")
+print(f"note: model_difference_db is the rms of model less transistors, {POINTS_PER_CLOCK} samples a clock "
+      f"on the same instants, over the tone's rms; only each record's mean is removed, no delay or gain")
 print(f"tone_mv = {result.tone * 1e3:.3f}")
 print(f"exchange_uw = {exchange_power * 1e6:.4f}")
 print(f"image_dbc = {result.image_dbc:.2f}")
 print(f"model_image_dbc = {model.image_dbc:.2f}")
 print(f"model_error_db = {abs(model.image_dbc - result.image_dbc):.2f}")
+print(f"model_difference_db = {difference.difference_db:.2f}")
+print(f"model_offset_mv = {difference.offset * 1e3:.3f}")
 print(f"analog_power_uw = {analog_power * 1e6:.3f}")
 print(f"logic_power_uw = {logic_power_w * 1e6:.3f}")
 print(f"power_uw = {(analog_power + logic_power_w) * 1e6:.3f}")
