@@ -55,7 +55,7 @@ def block_parameters(trim_code, leak_on, folder=None):
     """Every model parameter from the block runs, and the loop fit's worst errors.
 
     The passives, each side of the array and the loop run at once, one
-    ngspice each. The loop runs with the leak as given, and its fit holds the
+    ngspice each, unless ELARAMP_BLOCK_JOBS asks for fewer at a time. The loop runs with the leak as given, and its fit holds the
     bank and leak of the passives run at the same trim code.
     """
     folder = Path(folder or Path(os.environ["SIGNOFF_DIR"]) / "blocks")
@@ -66,7 +66,11 @@ def block_parameters(trim_code, leak_on, folder=None):
         "array_p": ({**settings, "side_n": 0, "side_p": 1}, "array"),
         "loop": ({**settings, "leak_on": leak_on}, None),
     }
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    # ELARAMP_BLOCK_JOBS caps the runs at once on a shared machine
+    jobs = int(os.environ.get("ELARAMP_BLOCK_JOBS", len(runs)))
+    if jobs < 1:
+        raise SimulationError(f"ELARAMP_BLOCK_JOBS is {jobs}, not a positive count")
+    with ThreadPoolExecutor(max_workers=min(jobs, len(runs))) as pool:
         logs = {name: pool.submit(_run, folder, name, run_settings, template)
                 for name, (run_settings, template) in runs.items()}
         logs = {name: future.result() for name, future in logs.items()}
