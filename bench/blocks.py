@@ -1,10 +1,11 @@
-"""Block runs that feed the model: the array's bit cells, the passives and the integrator loop.
+"""Block runs that feed the model: the array's bit cells, the passives, the integrator loop and its noise.
 
 Each run includes signoff's header and netlist, so the blocks are the ones
 that the bench's corner and mismatch sample simulate, the core as extracted.
 """
 
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +14,8 @@ from simulate import OSDI, ROOT, SimulationError
 
 from elaramp.blocks import bit_cells, passives, read_loop
 from elaramp.loop import fit_loop
+from elaramp.noise import RUNS as NOISE_RUNS
+from elaramp.noise import cell_noise, device_totals, read_noise_table
 from elaramp.waveform import read_table
 
 VCM = 0.6
@@ -51,12 +54,14 @@ def _run(folder, name, settings, template=None):
     return text
 
 
-def block_parameters(trim_code, leak_on, folder=None):
-    """Every model parameter from the block runs, and the loop fit's worst errors.
+def block_parameters(trim_code, leak_on, folder=None, noise=False):
+    """Every model parameter from the block runs, the loop fit's worst errors, and the noise.
 
     The passives, each side of the array and the loop run at once, one
-    ngspice each, unless ELARAMP_BLOCK_JOBS asks for fewer at a time. The loop runs with the leak as given, and its fit holds the
-    bank and leak of the passives run at the same trim code.
+    ngspice each, unless ELARAMP_BLOCK_JOBS asks for fewer at a time. The
+    loop runs with the leak as given, and its fit holds the bank and leak of
+    the passives run at the same trim code. With noise, the noise run joins
+    them and its densities come third, else None.
     """
     folder = Path(folder or Path(os.environ["SIGNOFF_DIR"]) / "blocks")
     settings = {"trim_code": trim_code}
@@ -66,6 +71,8 @@ def block_parameters(trim_code, leak_on, folder=None):
         "array_p": ({**settings, "side_n": 0, "side_p": 1}, "array"),
         "loop": ({**settings, "leak_on": leak_on}, None),
     }
+    if noise:
+        runs["noise"] = ({**settings, "leak_on": leak_on}, None)
     # ELARAMP_BLOCK_JOBS caps the runs at once on a shared machine
     jobs = int(os.environ.get("ELARAMP_BLOCK_JOBS", len(runs)))
     if jobs < 1:
@@ -88,4 +95,14 @@ def block_parameters(trim_code, leak_on, folder=None):
         raise SimulationError(f"the loop fit misses the AC run by {fit.error_db:.2f} dB and "
                               f"{fit.error_deg:.1f} deg, more than {FIT_ERROR_DB} dB or {FIT_ERROR_DEG} deg")
     parameters.update(fit.parameters)
-    return parameters, fit
+    if not noise:
+        return parameters, fit, None
+
+    # KLU gives wrong .noise results, so only a run on Sparse is taken
+    solvers = set(re.findall(r"^Using (\S+)", logs["noise"], re.MULTILINE))
+    if solvers != {"SPARSE"}:
+        raise SimulationError(f"the noise run used the solvers {sorted(solvers)}, not Sparse alone, "
+                              f"see {folder / 'noise' / 'noise.log'}")
+    device_totals(logs["noise"])
+    tables = {name: read_noise_table(folder / "noise" / f"noise_{name}.txt") for name in NOISE_RUNS}
+    return parameters, fit, cell_noise(tables)

@@ -42,7 +42,7 @@ def model_record():
     The model runs without its noise current, because the transistors are
     silent in a transient.
     """
-    parameters, _ = block_parameters(TRIM_CODE, leak_on=1)
+    parameters, _, _ = block_parameters(TRIM_CODE, leak_on=1)
     return run_model(Path(os.environ["SIGNOFF_DIR"]) / "model", parameters, sequence, leak_on=1,
                      first_edge=first, points=POINTS_PER_CLOCK)
 

@@ -161,6 +161,35 @@ module elaramp_model #(
         $fatal(1, "elaramp_model: bit %0d has a negative delay", bit_index);
   endtask
 
+  // noise current into sum, one value a step, only with +noise=PATH
+  real noise_values [$];
+  bit  noisy = 1'b0;
+
+  task automatic read_noise();
+    string path, line, extra;
+    real   value;
+    int    file, number;
+
+    if (!$value$plusargs("noise=%s", path))
+      return;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "elaramp_model: cannot open noise file %s", path);
+    number = 0;
+    while ($fgets(line, file) > 0) begin
+      number++;
+      if ($sscanf(line, "%f %s", value, extra) != 1)
+        $fatal(1, "elaramp_model: %s line %0d is not one number", path, number);
+      if (value != value || value - value != 0.0)
+        $fatal(1, "elaramp_model: %s line %0d is not finite", path, number);
+      noise_values.push_back(value);
+    end
+    $fclose(file);
+    if (noise_values.size() == 0)
+      $fatal(1, "elaramp_model: the noise file %s is empty", path);
+    noisy = 1'b1;
+  endtask
+
   // current cells, signed into sum
   real cell_current [CELLS];
   real cell_charge [CELLS];
@@ -330,6 +359,7 @@ module elaramp_model #(
 
   initial begin
     read_parameters();
+    read_noise();
     list_cells();
     s = 0.0;
     o = 0.0;
@@ -356,6 +386,11 @@ module elaramp_model #(
 
       // Icarus indexes real arrays slowly in loops, so the product is written out.
       current = (pending == '0) ? flowing_current : mean_current(start, $realtime);
+      if (noisy) begin
+        if (step_number > noise_values.size())
+          $fatal(1, "elaramp_model: the noise file ends at step %0d", noise_values.size());
+        current += noise_values[step_number - 1];
+      end
       s_next = input_vector[SUM] * current
              + step_matrix[SUM][SUM] * s + step_matrix[SUM][OUT] * o
              + step_matrix[SUM][FIRST] * a + step_matrix[SUM][MILLER] * m;

@@ -12,6 +12,8 @@ import numpy as np
 
 from .waveform import CLOCK_PERIOD, FIRST_EDGE
 
+MODEL_STEP = CLOCK_PERIOD / 64
+
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "model" / "elaramp_model_drive.sv", ROOT / "model" / "elaramp_model.sv",
            ROOT / "rtl" / "elaramp_diff.sv"]
@@ -106,11 +108,17 @@ def sample_times(first_edge, clocks, points):
     return FIRST_EDGE + first_edge * CLOCK_PERIOD + count * CLOCK_PERIOD / points
 
 
-def run_model(folder, parameters, sequence, leak_on, first_edge=0, points=16):
+def model_steps(sequence):
+    """Steps the model takes for the sequence, with a clock to spare."""
+    return int(math.ceil((FIRST_EDGE + (len(sequence.codes) + 1) * CLOCK_PERIOD) / MODEL_STEP))
+
+
+def run_model(folder, parameters, sequence, leak_on, first_edge=0, points=16, noise=None):
     """Samples of out for the sequence, points a clock from first_edge to the last code.
 
     parameters is a mapping of every name, or the path of a parameter file
-    that is passed to the model unchecked.
+    that is passed to the model unchecked. noise is the current into sum for
+    each model step, or None for a run without noise.
     """
     folder = Path(folder)
     image = compile(folder)
@@ -128,10 +136,20 @@ def run_model(folder, parameters, sequence, leak_on, first_edge=0, points=16):
     codes_path.write_text("".join(f"{code}\n" for code in sequence.codes))
     releases_path.write_text("".join(f"{edge}\n" for edge in sorted(sequence.releases)))
     samples_path.unlink(missing_ok=True)
+    noise_path = folder / "noise.txt"
+    noise_option = []
+    if noise is not None:
+        noise = np.asarray(noise, dtype=float)
+        if noise.ndim != 1 or noise.size < model_steps(sequence) or not np.all(np.isfinite(noise)):
+            raise ModelError(f"the noise current needs {model_steps(sequence)} finite values, one a step")
+        np.savetxt(noise_path, noise, fmt="%.6e")
+        noise_option = [f"+noise={noise_path}"]
+    else:
+        noise_path.unlink(missing_ok=True)
 
     command = ["vvp", "-n", str(image), f"+model_params={parameter_path}", f"+codes={codes_path}",
                f"+releases={releases_path}", f"+leak={int(bool(leak_on))}", f"+points={points}",
-               f"+first_edge={first_edge}", f"+samples={samples_path}"]
+               f"+first_edge={first_edge}", f"+samples={samples_path}"] + noise_option
     result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "vvp.log").write_text(output)

@@ -76,3 +76,18 @@ def sndr(samples, tone_periods, points_per_clock):
     if rest <= 0:
         raise MeasurementError("no noise or distortion in the record")
     return float(10 * np.log10(tone / rest))
+
+
+def band_noise(samples, points_per_clock):
+    """Rms of a record over every bin from bin 1 to the bin at fclk/2, in its own units."""
+    samples = np.asarray(samples, dtype=float)
+    if int(points_per_clock) != points_per_clock or points_per_clock < 1:
+        raise MeasurementError("points_per_clock must be a positive whole number")
+    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("record is too short or holds NaN or infinite values")
+    if samples.size % points_per_clock:
+        raise MeasurementError("record does not hold a whole number of clocks")
+    last_bin = samples.size // points_per_clock // 2
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:(samples.size + 1) // 2] *= 2
+    return float(np.sqrt(power[1:last_bin + 1].sum()) / samples.size)
