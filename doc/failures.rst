@@ -285,3 +285,14 @@ wins). The bit cell measurement refused the run. The settings now follow the
 body, just ahead of its ``.control`` line. The model bench then gave the
 SNDR of the unsplit run within 0.01 dB on every sample (the CI runs on 2151fd3
 and 44f44a5).
+
+Noise table cut to one row by the device summary
+------------------------------------------------
+
+The first noise block run asked ngspice for a per-device summary on its idle
+analysis (a points-per-summary argument on the ``noise`` line), so that a
+device with negative noise would show. The spectrum that the run then wrote
+held a single row, and the noise table reader refused it, so both samples of
+the first model bench run at tt failed. The idle analysis now runs without
+the summary, and a sixth analysis on a coarse grid repeats the idle case with
+it, for the device check alone.
