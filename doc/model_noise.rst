@@ -86,27 +86,83 @@ circuit is an sg13_lv device.
 Figures
 -------
 
-Model bench at tt, core extracted, other blocks schematic, mismatch sample 1
-(``signoff sim signoff/elaramp.toml model --corner tt --samples 2 -j 1``):
+Model bench at tt, core extracted, other blocks schematic, ten mismatch
+samples (``signoff sim signoff/elaramp.toml model --corner tt --samples 10
+-j 2`` with ``ELARAMP_BLOCK_JOBS=1``, with the model and benches of ce54eb7,
+unchanged through 2dfd4ab).
+Noise is the rms from bin 1 to fclk/2 over the 8192-clock record, and the
+tone's rms lies between 87.32 mV and 88.07 mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20
+   :widths: 10 18 18 18 18
 
-   * - Quantity
-     - Value
-   * - Tone, rms
-     - 88.07 mV
-   * - Output noise of the model, bin 1 to fclk/2
-     - 117.2 µV
-   * - The same band from the noise run's densities
-     - 117.8 µV
-   * - SNDR without noise
-     - 47.29 dB
-   * - SNDR with noise
-     - 46.94 dB
+   * - Sample
+     - Noise of the model (µV)
+     - From the densities (µV)
+     - SNDR without noise (dB)
+     - SNDR (dB)
+   * - 1
+     - 117.2
+     - 117.8
+     - 47.29
+     - 46.94
+   * - 2
+     - 118.5
+     - 117.5
+     - 49.39
+     - 48.77
+   * - 3
+     - 114.9
+     - 117.4
+     - 51.16
+     - 50.27
+   * - 4
+     - 111.6
+     - 117.5
+     - 49.98
+     - 49.27
+   * - 5
+     - 113.8
+     - 117.3
+     - 51.41
+     - 50.51
+   * - 6
+     - 116.2
+     - 117.5
+     - 49.60
+     - 48.97
+   * - 7
+     - 111.7
+     - 117.4
+     - 50.43
+     - 49.69
+   * - 8
+     - 108.0
+     - 117.6
+     - 50.28
+     - 49.61
+   * - 9
+     - 114.5
+     - 117.5
+     - 50.08
+     - 49.37
+   * - 10
+     - 113.5
+     - 117.2
+     - 50.78
+     - 50.03
 
-Of the 117.8 µV, the idle circuit (op-amp, leak, bias and the 10 kΩ vcm
-source) gives 70.4 µV, the units' own noise 46.0 µV (N) and 69.1 µV (P), and
-the shared bias lines 25.5 µV (N) and 36.8 µV (P). The record has 7.1 units of
-each side on ``sum`` on average.
+The worst sample reads 46.94 dB, 2.94 dB above the specification's 44 dB, and
+the noise takes 0.35 dB from it. The noise is 57.5 dB under the tone. The
+model's noise averages 114.0 µV against 117.5 µV from the densities. The
+densities take the record's mean units on ``sum`` as steady, while the model
+switches them clock by clock, which moves part of the units' low-frequency
+noise to the tone's sidebands near 31 kHz, where the integrator gives it less
+gain. That is the likely reason for the 3 % and was not checked separately.
+
+For sample 1, the 117.8 µV from the densities splits into 70.4 µV from the
+idle circuit (op-amp, leak, bias and the 10 kΩ vcm source), 46.0 µV (N) and
+69.1 µV (P) from the units' own noise, and 25.5 µV (N) and 36.8 µV (P) from
+the shared bias lines. The record has 7.1 units of each side on ``sum`` on
+average.
