@@ -11,9 +11,11 @@ noise, common to every unit of the side). The model's current follows the
 units that each clock's step steers to sum.
 """
 
+import io
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -34,7 +36,8 @@ def read_noise_table(path):
     The table is ngspice's wrdata of inoise_spectrum and onoise_spectrum.
     """
     try:
-        data = np.loadtxt(path, ndmin=2)
+        text = Path(path).read_text()
+        data = np.loadtxt(io.StringIO(text), ndmin=2) if text.strip() else np.empty((0, 4))
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: unreadable noise table ({error})") from error
     if data.shape[1] != 4 or data.shape[0] < 10:
