@@ -56,8 +56,41 @@ Most of the difference lies at the tone, as a lead of the model over the
 transistors with the gain nearly equal. At tt, 97.5 % of its power is at the
 tone, a lead of 0.19° (17 ns) with the gain equal within 5 ppm. At slow,
 98.7 % is at the tone, a lead of 0.26° (23 ns). The loop fit's transimpedance
-leads the loop's AC run by about 4.5 ns at the tone at tt, and the rest of the
-lead has not been traced.
+leads the loop's AC run by about 4.5 ns at the tone at tt. At the images near
+1 MHz and 2 MHz the model leads by 9 ns to 14 ns at every corner, which reads
+as a delay that the model leaves out.
+
+Part of it is the logic path. A short run of the whole circuit at tt through
+a few steps, made outside the project's benches and not kept, shows the clock
+at vdd/2 1.0 ns after its nominal edge, the logic's bridge outputs crossing at
+3.3 ns to 4.0 ns, and the switch gates of bits 0 of either side at 3.5 ns to
+4.3 ns. The array run drives the bit buffers directly, so the model starts
+every switching delay at the clock's edge. The rest has not been traced.
+Rerunning the model alone against the stored tt record, with every bit's delay
+made longer, gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Delay added
+     - ``model_difference_db``
+     - The same without the output load
+   * - none
+     - -49.51
+     - -45.45
+   * - 4 ns
+     - -51.80
+     - -46.39
+   * - 8 ns
+     - -54.86
+     - -47.26
+   * - 11 ns
+     - -58.05
+     - -47.79
+   * - 15 ns
+     - -64.12
+     - -48.25
 
 Faults
 ------
