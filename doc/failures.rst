@@ -313,3 +313,14 @@ fall to 0 and 148 µV after the second jump, which the leak-off integrator
 keeps. The print step caps the time step, and the coarser step integrates the
 charge of the 63-code steps less exactly. The ramp deck records at 5 ns
 again, and its run at tt takes 11.7 minutes instead of 6.3.
+
+Noise table cut to one row by the device summary
+------------------------------------------------
+
+The first noise block run asked ngspice for a per-device summary on its idle
+analysis (a points-per-summary argument on the ``noise`` line), so that a
+device with negative noise would show. The spectrum that the run then wrote
+held a single row, and the noise table reader refused it, so both samples of
+the first model bench run at tt failed. The idle analysis now runs without
+the summary, and a sixth analysis on a coarse grid repeats the idle case with
+it, for the device check alone.
