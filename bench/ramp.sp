@@ -7,10 +7,10 @@ elaramp ramp: settled levels after each step, leak off, from reset
 .options method=gear reltol=1e-4
 
 * the print step caps the time step, and at 20 ns the full-scale jumps leave
-* their settled levels up to 0.13 LSB off the 5 ns ones
+* their settled levels up to 0.13 LSB off the 5 ns ones; 10 ns reads within 0.03 LSB
 .control
 save v(out)
-tran 5n 116.75u
+tran 10n 116.75u
 wrdata ramp_out.txt v(out)
 .endc
 .end

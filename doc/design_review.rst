@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the
 specification and the plan, and a second reading of the plan added cases C1
-to C4. A reading of the first landed circuit added cases D1 to D4. Each case below is a failure that was worked through by hand. The last
+to C4. A reading of the first landed circuit added cases D1 to D4, and a
+reading of the landings that signed off the specification added E1 to E5.
+E3 and E4 and the plan's CI budget (F3) are entered here, the others with
+the work that covers them. Each case below is a failure that was worked
+through by hand. The last
 column names the bench, row or test that covers it; where the covering part is
 not met, it is on the pending list (``signoff/pending``).
 
@@ -56,12 +60,12 @@ not met, it is on the pending list (``signoff/pending``).
        C1). In the tone bench at tt (CI run on 44f44a5, core extracted)
        the array runs read switching charges under 7e-4 of a clock's
        charge and edge delays of 0.14 ns to 0.25 ns.
-     - ``tone`` bench model_error_db at every corner (row model_agreement).
-       ``make check-model`` holds the model's first image to the loop
-       equations within 0.15 dB and catches the planted fault
-       model_no_load (load capacitance left out of the model's output
-       node). That fault moves the modelled image by only 1.3 dB at tt,
-       so the row alone would not catch it.
+     - ``tone`` bench model_difference_db at every corner (row
+       model_difference, see E3), which the model with its output load
+       dropped fails at every corner. ``make check-model`` holds the
+       model's first image to the loop equations within 0.15 dB and also
+       catches that fault (model_no_load). Row model_agreement, which it
+       moves by only 1.0 dB, does not.
    * - R5
      - vcm carrying dump and trim currents through its source resistance
        spends the image budget; iref's source resistance moves the unit
@@ -199,3 +203,49 @@ not met, it is on the pending list (``signoff/pending``).
      - ``make trim-mismatch``: ten samples, worst 0.54% at 1.08 V and 70 C
        (sample 3, row at most 1.5%), core extracted, 22 µm P units, made on
        fb2b16d. With 14 µm P units the worst was 1.12%.
+   * - E3
+     - An ideal first-order hold of the tone's codes, with no loop, charge or
+       mismatch, reads -59.65 dBc, within 0.63 dB to 1.35 dB of the
+       transistors' first image, so the 3 dB agreement row passes a model
+       with no analog path in it.
+     - serious
+     - The tone bench also compares the model's output with the
+       transistors' sample by sample on the same record, 64 instants a
+       clock, as the rms of the difference under the tone's rms. Only each
+       record's mean is removed, and no delay or gain is fitted. The limit
+       was set from the first runs with margin (the model comparison
+       record).
+     - Row model_difference at every corner. Test
+       ``test_ideal_hold_fails_against_a_two_pole_loop`` (synthetic records) and
+       ``test_ideal_hold_fails_against_the_nominal_model``. The model
+       comparison record shows the model with its output load dropped and
+       with bit 4 of the N array 10 % large each failing the row, once on
+       copies.
+   * - E4
+     - Of about 3,880 µs of whole-circuit simulation in a CI run, the trim
+       bench took 2,763 µs. Each of its 12 runs at a supply and
+       temperature extreme repeated the tester's second run at 1.2 V and
+       27 C and the 62.75 µs leak decay, which feed no row there, and the
+       fault that must move a model figure reran ten model samples
+       (14 minutes).
+     - serious for the 30-minute aim
+     - A run at an extreme makes the tester's code from one 1.2 V, 27 C
+       run and measures only its own slopes (101 µs, was 198 µs). The
+       tester's second run and the leak decay stay in each corner's own
+       run. The tone records at 20 ns, where it moves by 0.01 dB against
+       5 ns. Fault bit3_half is aimed at row sndr_corners, one model sample
+       at each corner.
+     - The CI time table in the README; the print step record.
+   * - F3
+     - The cuts listed for E4 still summed to about 194 core-minutes, 24
+       minutes on perfectly packed cores plus 7.5 minutes for the drawn
+       core's configuration, and the landed run kept only about half its
+       cores busy.
+     - serious
+     - The ramp and tone run at the nominal codes with no tester run of
+       their own. The ramp stays at a 5 ns print step, because 20 ns moved
+       its figure by 0.127 LSB (design failure notes). signoff starts runs
+       in the order of the rows, which the configuration cannot change, so
+       the configurations run side by side instead.
+     - The CI time table in the README. The 30-minute aim and the
+       100 core-minute target are reported there against the measured run.

@@ -4,8 +4,8 @@ Print step
 In an ngspice transient the print step also caps the time step, so a whole
 circuit run at a 5 ns print step takes about one and a half to two times as
 long as one at 20 ns. The trim, tone and power-up benches record at 20 ns. The
-ramp bench records at 5 ns, because the comparison below moved its figure by
-more than 0.05 LSB.
+ramp bench records at 10 ns, because the comparison below moved its figure by
+more than 0.05 LSB at 20 ns and by 0.027 LSB at 10 ns.
 
 Comparison at tt
 ----------------
@@ -100,3 +100,34 @@ ramp records at 5 ns. The tone run took 11.9 minutes at 5 ns and 7.8 minutes
 at 20 ns, the ramp run 11.7 minutes and 6.3 minutes, and the trim run 10.0
 minutes and 4.9 minutes, each the wall time of its run folder with one
 ngspice thread on a shared 8-core machine.
+
+Ramp at 10 ns
+-------------
+
+With the op-amp drawn, the ramp was compared again at tt on commit cd4828b,
+whose benches simulate the core and the op-amp extracted (capacitance only)
+and the other blocks from their schematics. Each figure is one
+``signoff sim signoff/elaramp.toml ramp --corner tt`` run, the 10 ns one on a
+copy of that commit with the deck's ``tran`` line set to 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - 5 ns
+     - 10 ns
+     - Change
+     - Allowed change
+   * - ramp ``error_lsb`` (LSB)
+     - 0.2443
+     - 0.2173
+     - 0.0270
+     - 0.05
+
+The ramp deck therefore records at 10 ns. The 5 ns run took 14.6 minutes
+and the 10 ns run 9.8 minutes, wall time of their run folders with both
+running at once among other simulations on the 8-core machine. A trim run at
+1.32 V and 0 C with a 50 ns step (the same commit) took 5.5 minutes against
+6.1 minutes at 20 ns and moved the slope error from 0.3383 % to 0.3574 %, so
+the trim stays at 20 ns.
