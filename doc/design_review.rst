@@ -243,8 +243,8 @@ not met, it is on the pending list (``signoff/pending``).
        cores busy.
      - serious
      - The ramp and tone run at the nominal codes with no tester run of
-       their own. The ramp stays at a 5 ns print step, because 20 ns moved
-       its figure by 0.127 LSB (design failure notes). signoff starts runs
+       their own. The ramp records at 10 ns, because 20 ns moved its figure
+       by 0.127 LSB (design failure notes) and 10 ns by 0.027 LSB. signoff starts runs
        in the order of the rows, which the configuration cannot change, so
        the configurations run side by side instead.
      - The CI time table in the README. The 30-minute aim and the

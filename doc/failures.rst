@@ -311,8 +311,9 @@ at 5 ns. The two records agree within 3 µV up to the bit 3 steps and then
 part with every large step, by 65 µV after the jump to 255, 100 µV after the
 fall to 0 and 148 µV after the second jump, which the leak-off integrator
 keeps. The print step caps the time step, and the coarser step integrates the
-charge of the 63-code steps less exactly. The ramp deck records at 5 ns
-again, and its run at tt takes 11.7 minutes instead of 6.3.
+charge of the 63-code steps less exactly. The ramp deck records at 10 ns,
+which read within 0.027 LSB of 5 ns at tt with the op-amp drawn (print step
+record).
 
 Noise table cut to one row by the device summary
 ------------------------------------------------
