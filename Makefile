@@ -25,11 +25,26 @@ check-model: deps
 tone: all deps
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
-# every configuration in signoff/, each with its own verdict; the first failure stops it
+# every configuration in signoff/ at once, each with its own verdict and log
+# signoff starts runs in the order of the rows, so the macro's last short runs
+# leave cores idle. The drawn blocks' configurations fill them, one core each.
+CORES ?= $(shell nproc)
+MACRO_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : $(CORES) )))
+
 signoff: all deps
+	mkdir -p build
+	status=0; pids=""; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  if [ $$config = $(CONFIG) ]; then jobs=$(MACRO_CORES); else jobs=1; fi; \
+	  $(SIGNOFF) run $$config -j $$jobs > build/signoff_$$name.log 2>&1 & \
+	  pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "== $${entry#*:}"; cat build/signoff_$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -107,6 +107,26 @@ centre, which LVS cannot see.
 
 ![Drawn core](doc/elaramp_cells.png)
 
+## Integrator op-amp
+
+The op-amp `elaramp_opamp` is drawn by `layout/elaramp_opamp.py` from the
+kit's PCells. The input pair stands in one row as dummy, A, B, B, A, dummy,
+each side split into two 10 µm halves. The PMOS row holds the mirror load in
+4 µm halves (A, B, B, A) between two groups of six output units. The six
+sink units, the tail and the bias diode fill two NMOS rows, placed
+point-symmetric about their centre. A ptap ring surrounds the NMOS rows and
+an ntap ring the PMOS row in its well. The nulling resistor and the 43.95 µm
+Miller capacitor stand beside the vertical of the first stage's output. The
+drawn op-amp is 141.61 µm by 63.24 µm (8,955 µm²), with 382 fF of wiring
+capacitance in its extraction. Its own configuration,
+`signoff/elaramp_opamp.toml`, judges DRC, LVS and the loop phase margin of
+the op-amp alone with an ideal 10 pF feedback capacitor into 10 pF (bench
+`bench/opamp_stab.sp`, at least 55° at every corner), and plants an open
+via at the nulling resistor's head, which LVS must catch. Every bench of
+`signoff/elaramp.toml` simulates the op-amp extracted.
+
+![Drawn op-amp](doc/elaramp_opamp.png)
+
 ## Running it
 
 Two commands do all the set-up on a fresh machine. The first runs the main
@@ -120,7 +140,7 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, `signoff run` on each configuration
-in `signoff/`. `make layout` draws the core into `build/layout/`.
+in `signoff/`, all at once, and prints each one's log after it ends. `make layout` draws the core into `build/layout/`.
 `make ramp-mismatch`, `make trim-mismatch` and `make crossings` run the
 longer sweeps outside CI and write their records to `doc/`. `make plots`
 redraws the datasheet's plots from a sign-off run's folder (it installs
@@ -213,10 +233,30 @@ conductances, and an AC run of the closed integrator with a current into
 (`python/elaramp/loop.py`). The fit must follow the AC run within 0.5 dB and
 5 degrees from 100 Hz to 100 MHz, or the bench fails. The `model` bench runs
 the model over 8192 clocks of the test tone after 1024 clocks of rise and
-prints the SNDR from DC to fclk/2. The `tone` bench runs the same block runs
-and the model on its own record, and prints the model's first image beside
-the transistors'. `make check-model` runs the model's tests, one of which
-holds its first image to the loop equations in the frequency domain.
+prints the SNDR from DC to fclk/2, with the model's noise, and the output
+noise in µV rms beside it. The `tone` bench runs the same block runs and the
+model on its own record, and prints the model's first image beside the
+transistors'. It also compares the two outputs sample by sample, 64 instants
+a clock over the record, as the rms of model less transistors under the
+tone's rms (`model_difference_db`). Only each record's mean is removed, and
+no delay or gain is fitted, so an ideal first-order hold, a model with its
+output load dropped and a model with one bit 10 % off each fail that row
+(`doc/model_difference.rst`). `make check-model` runs the model's tests, one
+of which holds its first image to the loop equations in the frequency
+domain.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the model's noise is an estimate from `.noise` runs of the
+static circuit. A noise block run at the bench's corner and sample
+(`bench/blocks_noise.sp`) refers the output noise to a current into `sum`
+with no unit steered there, and with 7 and 21 units of either side steered
+there. The difference splits into each unit's own noise and the noise of the
+bias line that all units of a side share. The model adds a Gaussian current
+into `sum` shaped to these densities, scaled clock by clock by the units that
+the step steers to `sum`, and seeded by the mismatch sample. The tone
+bench's model runs without it, because the transistors it is compared with
+carry none. `doc/model_noise.rst` gives the parts of the noise and the ten
+samples' figures.
 
 ## Logic
 
@@ -237,7 +277,7 @@ tone's codes and gives the activity to OpenSTA for the logic's power.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, the array's parent `elaramp_array.sp` and the macro `elaramp.sp` |
-| layout/ | the script that draws the current-cell core |
+| layout/ | the scripts that draw the current-cell core and the op-amp |
 | rtl/ | the differentiator and its d_cosim wrapper |
 | model/ | the real-number model and its driver for runs |
 | flow/ | the OpenROAD flow configuration, constraints and scripts |
