@@ -27,16 +27,18 @@ tone: all deps
 
 # every configuration in signoff/ at once, each with its own verdict and log
 # signoff starts runs in the order of the rows, so the macro's last short runs
-# leave cores idle. The drawn blocks' configurations fill them, one core each.
+# leave cores idle. The drawn blocks' configurations fill them, two cores each
+# on a machine of eight or more, one on a smaller one.
 CORES ?= $(shell nproc)
-MACRO_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : $(CORES) )))
+DRAWN_CORES = $(shell echo $$(( $(CORES) >= 8 ? 2 : 1 )))
+MACRO_CORES = $(shell echo $$(( $(CORES) > $(DRAWN_CORES) ? $(CORES) - $(DRAWN_CORES) : 1 )))
 
 signoff: all deps
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \
-	  if [ $$config = $(CONFIG) ]; then jobs=$(MACRO_CORES); else jobs=1; fi; \
+	  if [ $$config = $(CONFIG) ]; then jobs=$(MACRO_CORES); else jobs=$(DRAWN_CORES); fi; \
 	  $(SIGNOFF) run $$config -j $$jobs > build/signoff_$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$name"; \
 	done; \
