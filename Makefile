@@ -28,10 +28,11 @@ tone: all deps
 # every configuration in signoff/ at once, each with its own verdict and log
 # signoff starts runs in the order of the rows, so the macro's last short runs
 # leave cores idle. The drawn blocks' configurations fill them, two cores each
-# on a machine of eight or more, one on a smaller one.
+# on a machine of eight or more; on a smaller one they take one each beside
+# the macro's full count.
 CORES ?= $(shell nproc)
 DRAWN_CORES = $(shell echo $$(( $(CORES) >= 8 ? 2 : 1 )))
-MACRO_CORES = $(shell echo $$(( $(CORES) > $(DRAWN_CORES) ? $(CORES) - $(DRAWN_CORES) : 1 )))
+MACRO_CORES = $(shell echo $$(( $(CORES) >= 8 ? $(CORES) - $(DRAWN_CORES) : $(CORES) )))
 
 signoff: all deps
 	mkdir -p build
