@@ -12,10 +12,11 @@ from pathlib import Path
 
 from simulate import OSDI, ROOT, SimulationError
 
-from elaramp.blocks import bit_cells, passives, read_loop
+from elaramp.blocks import array_sequence, bit_cells, passives, read_loop
 from elaramp.loop import fit_loop
 from elaramp.noise import RUNS as NOISE_RUNS
 from elaramp.noise import cell_noise, device_totals, read_noise_table
+from elaramp.stimulus import pin_sources
 from elaramp.waveform import read_table
 
 VCM = 0.6
@@ -25,8 +26,11 @@ FIT_ERROR_DB = 0.5
 FIT_ERROR_DEG = 5.0
 
 
-def _run(folder, name, settings, template=None):
-    """One block run in its own folder under folder; returns its log's text."""
+def _run(folder, name, settings, template=None, sources=()):
+    """One block run in its own folder under folder; returns its log's text.
+
+    sources are lines added to the deck, such as the pin sources of a code sequence.
+    """
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -41,6 +45,7 @@ def _run(folder, name, settings, template=None):
     if body.count("\n.control") != 1:
         raise SimulationError(f"bench/blocks_{template or name}.sp has no single .control line")
     overrides = "".join(f".param {key}={value}\n" for key, value in settings.items())
+    overrides += "".join(f"{line}\n" for line in sources)
     body = body.replace("\n.control", "\n" + overrides + ".control")
     deck.write_text("\n".join(lines) + "\n" + body)
     log = folder / f"{name}.log"
@@ -66,20 +71,20 @@ def block_parameters(trim_code, leak_on, folder=None, noise=False):
     folder = Path(folder or Path(os.environ["SIGNOFF_DIR"]) / "blocks")
     settings = {"trim_code": trim_code}
     runs = {
-        "passives": (settings, None),
-        "array_n": ({**settings, "side_n": 1, "side_p": 0}, "array"),
-        "array_p": ({**settings, "side_n": 0, "side_p": 1}, "array"),
-        "loop": ({**settings, "leak_on": leak_on}, None),
+        "passives": (settings, None, ()),
+        "array_n": (settings, "array", pin_sources(array_sequence("n"))),
+        "array_p": (settings, "array", pin_sources(array_sequence("p"))),
+        "loop": ({**settings, "leak_on": leak_on}, None, ()),
     }
     if noise:
-        runs["noise"] = ({**settings, "leak_on": leak_on}, None)
+        runs["noise"] = ({**settings, "leak_on": leak_on}, None, ())
     # ELARAMP_BLOCK_JOBS caps the runs at once on a shared machine
     jobs = int(os.environ.get("ELARAMP_BLOCK_JOBS", len(runs)))
     if jobs < 1:
         raise SimulationError(f"ELARAMP_BLOCK_JOBS is {jobs}, not a positive count")
     with ThreadPoolExecutor(max_workers=min(jobs, len(runs))) as pool:
-        logs = {name: pool.submit(_run, folder, name, run_settings, template)
-                for name, (run_settings, template) in runs.items()}
+        logs = {name: pool.submit(_run, folder, name, run_settings, template, sources)
+                for name, (run_settings, template, sources) in runs.items()}
         logs = {name: future.result() for name, future in logs.items()}
 
     parameters = {"vcm": VCM}

@@ -5,51 +5,66 @@ import re
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .sequence import MID_CODE, Sequence
+from .waveform import CLOCK_PERIOD, MeasurementError, edge_time
 
 BITS = 6
-FIRST_PULSE = 2e-6       # bits 0 to 5 of one side
-PULSE_SPACING = 2e-6
-PULSE_WIDTH = 1e-6
+RELEASE_EDGE = 1
+FIRST_PULSE_EDGE = 12    # two clocks after the first step the logic delivers
+PULSE_SPACING = 2 * CLOCK_PERIOD
+PULSE_WIDTH = CLOCK_PERIOD
+CENTROID_WINDOW = 0.9e-6   # each side of a pulse's middle, clear of its neighbours
 PASSIVES_FREQUENCY = 1e3
 
 
 def pulse_start(bit):
-    return FIRST_PULSE + PULSE_SPACING * bit
+    """Nominal clock edge at which the array run turns bit on."""
+    return edge_time(FIRST_PULSE_EDGE) + PULSE_SPACING * bit
 
 
-def _crossing(time, values, start, level):
-    """First instant after start at which values pass level, interpolated."""
-    after = np.nonzero((time > start) & (values > level))[0]
-    if after.size == 0 or after[0] == 0:
-        raise MeasurementError(f"no crossing after {start:.3g} s")
-    k = after[0]
-    return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+def array_sequence(side):
+    """Codes that turn each bit of one side on for one clock in turn, through the logic.
+
+    A rising code gives a positive step, which the N cells sink.
+    """
+    if side not in ("n", "p"):
+        raise MeasurementError(f"no array side {side!r}")
+    sign = 1 if side == "n" else -1
+    codes = [MID_CODE] * FIRST_PULSE_EDGE
+    for bit in range(BITS):
+        code = codes[-1] + sign * 2 ** bit
+        codes += [code, code]
+    return Sequence(codes, {RELEASE_EDGE}, [])
 
 
 def bit_cells(time, current, side):
     """Current, edge delay and extra charge of each bit of one side from its array run.
 
     current is the array's current into sum with sum held at vcm, while each
-    bit of side ("n" or "p") is on for one clock in turn. A bit's current is its mean
-    over the last 40% of its pulse, its delay the mean of the 50% crossings
-    after the pulse's two edges, and its charge what the pulse delivers
-    beyond current times width. N currents leave sum, so their sign is
+    bit of side ("n" or "p") is on for one clock in turn, driven through the
+    macro's logic from the bench's clock. A bit's current is its mean over
+    the last 40% of its pulse, its delay the shift of the pulse's centroid
+    from the middle of its nominal clock, and its charge what the pulse
+    delivers beyond current times width. N currents leave sum, so their sign is
     turned to give positive figures, and a cell of the wrong sign fails.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 100:
         raise MeasurementError("the array run has too few points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) < 0):
         raise MeasurementError("the array run holds NaN values or a time axis that does not rise")
+    # the logic's events can print one instant twice; the later value stands
+    kept = np.append(np.diff(time) > 0, True)
+    time, current = time[kept], current[kept]
     if side not in ("n", "p"):
         raise MeasurementError(f"no array side {side!r}")
     last = pulse_start(BITS - 1) + PULSE_SPACING
     if time[0] > 0 or time[-1] < last - 0.1e-6:
         raise MeasurementError("the array run does not cover every pulse")
 
-    idle = (time > FIRST_PULSE - 0.8e-6) & (time < FIRST_PULSE - 0.1e-6)
+    first = pulse_start(0)
+    idle = (time > first - 0.8e-6) & (time < first - 0.1e-6)
     if np.count_nonzero(idle) < 2:
         raise MeasurementError("the array run has no idle window before the first pulse")
     baseline = float(np.mean(current[idle]))
@@ -59,19 +74,24 @@ def bit_cells(time, current, side):
     parameters = {}
     for bit in range(BITS):
         start = pulse_start(bit)
+        middle = start + PULSE_WIDTH / 2
         flat = (time > start + 0.6 * PULSE_WIDTH) & (time < start + 0.95 * PULSE_WIDTH)
-        window = (time > start - 0.1e-6) & (time < start + PULSE_SPACING - 0.1e-6)
+        window = np.abs(time - middle) < CENTROID_WINDOW
         if np.count_nonzero(flat) < 2 or np.count_nonzero(window) < 10:
             raise MeasurementError(f"too few points in the pulse of {side} bit {bit}")
         cell = float(np.mean(level[flat]))
         if not cell > 0:
             raise MeasurementError(f"{side} bit {bit} drives {cell:.3g} A, of the wrong sign")
-        rise = _crossing(time, level, start, cell / 2) - start
-        fall = _crossing(time, -level, start + PULSE_WIDTH, -cell / 2) - (start + PULSE_WIDTH)
-        charge = float(np.trapezoid(level[window], time[window])) - cell * PULSE_WIDTH
+
+        # The cells settle with a tail of tens of nanoseconds, so the centroid
+        # and not the 50 % crossing gives the delay that the signal band sees.
+        area = float(np.trapezoid(level[window], time[window]))
+        delay = float(np.trapezoid(level[window] * (time[window] - middle), time[window])) / area
+        if not delay >= 0:
+            raise MeasurementError(f"{side} bit {bit} leads its clock edge by {-delay:.3g} s")
         parameters[f"{side}_current_{bit}"] = cell
-        parameters[f"{side}_delay_{bit}"] = max(0.0, (rise + fall) / 2)
-        parameters[f"{side}_charge_{bit}"] = charge
+        parameters[f"{side}_delay_{bit}"] = delay
+        parameters[f"{side}_charge_{bit}"] = area - cell * PULSE_WIDTH
     return parameters
 
 

@@ -3,16 +3,17 @@ import math
 import numpy as np
 import pytest
 
-from elaramp.blocks import (BITS, PULSE_SPACING, PULSE_WIDTH, bit_cells, passives, pulse_start,
-                            read_loop)
-from elaramp.waveform import MeasurementError
+from elaramp.blocks import (BITS, PULSE_SPACING, PULSE_WIDTH, array_sequence, bit_cells, passives,
+                            pulse_start, read_loop)
+from elaramp.sequence import delivered_steps
+from elaramp.waveform import MeasurementError, edge_time
 
 UNIT = 11e-9
 DELAY = 0.3e-9
 TAU = 5e-9
 
 
-def array_run(side, currents, charges=None, baseline=2e-12):
+def array_run(side, currents, charges=None, baseline=2e-12, tau=TAU):
     """Current into sum for one-clock pulses of each bit of a side, first-order edges, N negative."""
     charges = charges or {}
     sign = -1.0 if side == "n" else 1.0
@@ -23,7 +24,7 @@ def array_run(side, currents, charges=None, baseline=2e-12):
         level = currents[f"{side}_{bit}"]
         rise = np.clip(time - start - DELAY, 0, None)
         fall = np.clip(time - start - PULSE_WIDTH - DELAY, 0, None)
-        current += sign * level * ((1 - np.exp(-rise / TAU)) * (rise > 0) - (1 - np.exp(-fall / TAU)) * (fall > 0))
+        current += sign * level * ((1 - np.exp(-rise / tau)) * (rise > 0) - (1 - np.exp(-fall / tau)) * (fall > 0))
         charge = charges.get(f"{side}_{bit}", 0.0)
         if charge:
             spike = (time > start + 20e-9) & (time < start + 30e-9)
@@ -43,10 +44,50 @@ def test_bit_cells_known_currents_delays_and_charges():
     for side in "np":
         for bit in range(BITS):
             assert cells[f"{side}_current_{bit}"] == pytest.approx(currents[f"{side}_{bit}"], rel=1e-4)
-            # 50 % of a first-order edge lands ln 2 time constants after its start
-            assert cells[f"{side}_delay_{bit}"] == pytest.approx(DELAY + TAU * math.log(2), abs=0.2e-9)
+            # the centroid of a first-order edge lies one time constant after its start
+            assert cells[f"{side}_delay_{bit}"] == pytest.approx(DELAY + TAU, abs=0.2e-9)
     assert cells["n_charge_5"] == pytest.approx(1e-16, rel=0.05)
     assert abs(cells["p_charge_2"]) < 2e-18
+
+
+def test_bit_cells_delay_counts_a_slow_tail():
+    # half of each edge settles in 5 ns and half in 60 ns: the 50 % crossing
+    # hardly moves, but the signal band sees the centroid
+    halves = {key: value / 2 for key, value in binary().items()}
+    time, fast = array_run("n", halves)
+    _, slow = array_run("n", halves, baseline=0.0, tau=60e-9)
+    cells = bit_cells(time, fast + slow, "n")
+    for bit in range(BITS):
+        assert cells[f"n_delay_{bit}"] == pytest.approx(DELAY + (TAU + 60e-9) / 2, abs=0.2e-9)
+        assert cells[f"n_current_{bit}"] == pytest.approx(UNIT * 2 ** bit, rel=1e-4)
+
+
+def test_bit_cells_take_a_repeated_instant():
+    time, current = array_run("p", binary())
+    time = np.insert(time, 5000, time[5000])
+    current = np.insert(current, 5000, current[5000])
+    cells = bit_cells(time, current, "p")
+    assert cells["p_delay_0"] == pytest.approx(DELAY + TAU, abs=0.2e-9)
+
+
+def test_bit_cells_fail_on_a_pulse_ahead_of_its_clock():
+    time, current = array_run("n", binary())
+    with pytest.raises(MeasurementError, match="leads its clock edge"):
+        bit_cells(time - 50e-9, current, "n")
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+def test_array_sequence_steps_each_bit_alone(side):
+    sequence = array_sequence(side)
+    steps, _ = delivered_steps(sequence.codes, sequence.releases)
+    sign = 1 if side == "n" else -1
+    expected = [0] * len(steps)
+    for bit in range(BITS):
+        edge = round((pulse_start(bit) - edge_time(0)) / PULSE_WIDTH)
+        assert edge_time(edge) == pytest.approx(pulse_start(bit))
+        expected[edge] = sign * 2 ** bit
+    assert steps == expected
+    assert edge_time(len(sequence.codes)) >= pulse_start(BITS - 1) + PULSE_SPACING
 
 
 def test_bit_cells_catch_a_half_bit():
