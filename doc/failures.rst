@@ -296,3 +296,26 @@ held a single row, and the noise table reader refused it, so both samples of
 the first model bench run at tt failed. The idle analysis now runs without
 the summary, and a sixth analysis on a coarse grid repeats the idle case with
 it, for the device check alone.
+
+Model ahead of the transistors by the cells' settling tail
+----------------------------------------------------------
+
+The first tone bench runs found the model about 17 ns ahead of the
+transistors at the tone at tt, and 9 ns to 14 ns ahead at the images. The
+array run drove the bit buffers from ideal pulses at the nominal clock edges,
+so the clock's own edge and the logic's bridges were missing, and each bit's
+delay was the 50 % crossing of its current. The cells settle with a tail of
+tens of nanoseconds, so the 50 % crossing lies about 6 ns before the
+centroid of the pulse, which is what the signal band sees. The array run now
+takes its bits from codes on the pins through the fixture's clock and the
+macro's logic path, and each bit's delay is the shift of its pulse's
+centroid from the middle of its clock (about 10 ns at tt against 0.2 ns
+before).
+
+Repeated instant in the array run's table
+-----------------------------------------
+
+With the co-simulated logic in the array run, ngspice printed one instant
+twice, at a logic event, and the bit cell measurement refused the table as a
+time axis that does not rise. A repeated instant is now taken once, with its
+later value, and a time axis that goes back still fails.

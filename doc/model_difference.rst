@@ -14,125 +14,142 @@ record's own mean is removed first, because the output is AC-coupled and the
 op-amp's offset is not in the model's vcm. The difference of the means is
 printed as ``model_offset_mv``. Nothing else is fitted, so a delay or a gain
 between the records counts in full. The row ``model_difference`` in
-``signoff/elaramp.toml`` holds it to at most -46.0 dB at every corner. The
-limit lies 0.94 dB above the worst first measurement (slow), and every fault
-below reads above it at every corner where it was run.
+``signoff/elaramp.toml`` holds it to at most -49.8 dB at every corner. The
+limit lies 2.2 dB below the model's worst measurement (-52.02 dB at slow)
+and 2.2 dB above the lowest figure of the faults below (-47.57 dB, the
+dropped load at tt).
+
+Bit delays
+----------
+
+The array block run (``bench/blocks_array.sp``) takes its bits from codes on
+the pins, through the bench fixture's clock (2 ns edges through 1 kOhm), the
+logic's bridges and co-simulated RTL, and the kit's output cells, as in the
+macro's netlist. The codes step each bit of one side alone for one clock, two
+clocks apart. Each bit's delay is the shift of its current pulse's centroid
+from the middle of its nominal clock, because the cells settle with a tail of
+tens of nanoseconds and the signal band sees the centroid, not the 50 %
+crossing. The delays of the tone runs below are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bit delay (ns)
+     - tt
+     - slow
+     - fast
+   * - N bits 0 to 5
+     - 9.87 to 10.38
+     - 10.69 to 11.44
+     - 8.54 to 9.20
+   * - P bits 0 to 5
+     - 8.92 to 11.46
+     - 9.46 to 11.64
+     - 8.40 to 10.60
+
+The earlier array run, with ideal pulses at the buffers' inputs and the 50 %
+crossings, gave 0.11 ns to 0.36 ns at the three corners. With the logic path
+and the 50 % crossings, scratch array runs gave 3.27 ns to 3.98 ns at tt,
+3.46 ns to 4.05 ns at slow and 3.19 ns to 3.84 ns at fast. About 1 ns of that
+is the clock pin reaching vdd/2, and the rest the bridges and output cells.
+The centroid adds about 6 ns more.
 
 Measured
 --------
 
-Tone bench runs (``signoff sim signoff/elaramp.toml tone --corner C``), core
-extracted, other blocks schematic, schematic op-amp, logic co-simulated from
-RTL, with the transistors printed every 5 ns. The tt run is of a1d9ec4, and
-the slow and fast runs of ce54eb7, whose tone bench differs only in the block
-runs' return value.
+Tone bench runs (``signoff sim signoff/elaramp.toml tone --corner C``) of
+b8d6c75, core extracted, other blocks schematic, schematic op-amp, logic
+co-simulated from RTL, with the transistors printed every 5 ns. The first runs
+(tt of a1d9ec4, slow and fast of ce54eb7), with the earlier array run, are
+given beside them. Their transistor records are identical to these.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 20
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - slow
      - fast
    * - ``model_difference_db``
+     - -56.20
+     - -52.02
+     - -58.85
+   * - the same, first runs
      - -49.51
      - -46.94
      - -51.15
    * - ``model_offset_mv``
-     - 0.050
-     - 0.088
-     - 0.065
+     - 0.028
+     - 0.075
+     - 0.077
    * - ``image_dbc`` (transistors)
      - -58.57
      - -58.30
      - -59.02
    * - ``model_image_dbc``
-     - -58.57
-     - -58.35
-     - -59.01
+     - -58.59
+     - -58.34
+     - -59.02
 
-Most of the difference lies at the tone, as a lead of the model over the
-transistors with the gain nearly equal. At tt, 97.5 % of its power is at the
-tone, a lead of 0.19° (17 ns) with the gain equal within 5 ppm. At slow,
-98.7 % is at the tone, a lead of 0.26° (23 ns). The loop fit's transimpedance
-leads the loop's AC run by about 4.5 ns at the tone at tt. At the images near
-1 MHz and 2 MHz the model leads by 9 ns to 14 ns at every corner, which reads
-as a delay that the model leaves out.
+Most of what is left lies at the tone, as a lead of the model with the gain
+nearly equal. At tt, 88.5 % of the difference's power is at the tone, where
+the model leads by 7.4 ns, and the images near 1 MHz and 2 MHz lead by
+-0.1 ns to 2.6 ns. At slow the tone holds 95.8 % and leads by 12.5 ns, and at
+fast 74.9 % with a lead of 5.0 ns.
 
-Part of it is the logic path. A short run of the whole circuit at tt through
-a few steps, made outside the project's benches and not kept, shows the clock
-at vdd/2 1.0 ns after its nominal edge, the logic's bridge outputs crossing at
-3.3 ns to 4.0 ns, and the switch gates of bits 0 of either side at 3.5 ns to
-4.3 ns. The array run drives the bit buffers directly, so the model starts
-every switching delay at the clock's edge. The rest has not been traced.
-Rerunning the model alone against the stored tt record, with every bit's delay
-made longer, gives:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Delay added
-     - ``model_difference_db``
-     - The same without the output load
-   * - none
-     - -49.51
-     - -45.45
-   * - 4 ns
-     - -51.80
-     - -46.39
-   * - 8 ns
-     - -54.86
-     - -47.26
-   * - 11 ns
-     - -58.05
-     - -47.79
-   * - 15 ns
-     - -64.12
-     - -48.25
+Most of that lead is the loop fit (``python/elaramp/loop.py``), whose
+transimpedance to ``out`` leads the loop's AC run at the tone by 4.65 ns at
+tt, 9.52 ns at slow and 2.24 ns at fast. The fit weighs every frequency of the
+AC run alike, up to 100 MHz, where the four states cannot follow the
+op-amp. Weighting the band up to 5 MHz ten times brings that lead under
+0.7 ns at every corner, and in model runs against the stored records the
+difference to about -62 dB (tt) and -61 dB (slow). The fit's error on ``sum``
+at 100 MHz then grows to 0.53 dB at tt and 0.62 dB at slow, beyond the 0.5 dB
+that the bench requires of the fit, so the weighting is not used. A state for
+the op-amp's high-frequency path would be needed to meet both.
 
 Faults
 ------
 
-Each fault was run once, as the whole tone bench at tt on a copy of the
-project with the patch applied:
+Each model fault is a patch applied to a copy of the project, whose model is
+run with the parameter file of the tone run at the same corner against its
+transistor record (the tone bench's own comparison, without rerunning the
+transistors):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 25 15 20
+   :widths: 40 15 15 15 15
 
    * - Model
      - Patch
-     - Copy of
-     - ``model_difference_db``
+     - tt
+     - slow
+     - fast
    * - without the output load (the loop's second pole dropped)
      - ``tests/faults/model_no_load.patch``
-     - 5fd07a1, block runs of 04c5d2b
-     - -45.45
+     - -47.57
+     - -46.23
+     - -47.05
    * - bit 4 of the N array 10 % large
      - ``tests/faults/model_bit4_tenth.patch``
-     - e435b95
-     - -29.25
+     - -29.50
+     - -28.88
+     - -29.79
 
-The no-load copy's model image read -57.56 dBc, 1.00 dB from the
-transistors', inside the 3 dB agreement. The bit 4 copy's model image read
--65.39 dBc, 6.82 dB from the transistors', so it also misses the agreement
-row. Rerunning the model alone without its load against the stored transistor
-records of the slow and fast runs gives -43.96 dB and -45.27 dB, so the
-dropped pole misses the row at every corner, by 0.55 dB at tt, 2.0 dB at slow
-and 0.73 dB at fast. That margin is thin, because the fault and the model's
-own residual lead are of the same size.
+The no-load copy's model image reads -57.58 dBc at tt, 0.99 dB from the
+transistors', inside the 3 dB agreement. The bit 4 copy's reads -65.51 dBc, so
+it also misses the agreement row.
 
 The ideal first-order hold is held to the row by unit tests on synthetic
 records (``python/tests/test_agreement.py``): against a two-pole loop crossing
 at 350 kHz with 70° of margin it reads -21.5 dB, and against the nominal model
-with its leak -33.6 dB. Against the stored transistor records it reads
--35.48 dB (tt), -33.37 dB (slow) and -21.48 dB (fast).
+with its leak -33.6 dB. Against the transistor records it reads -35.48 dB
+(tt), -33.37 dB (slow) and -21.48 dB (fast).
 
-The same stored record, with only the model rerun and one parameter changed,
-shows what else the row sees at tt. These are model runs against the stored
-transistor record, not tone bench runs:
+The same records, with only the model rerun and one parameter changed, show
+what else the row sees at tt:
 
 .. list-table::
    :header-rows: 1
@@ -142,25 +159,24 @@ transistor record, not tone bench runs:
      - 10 % large
      - 10 % small
    * - N bit 4
-     - -29.25
-     - -30.09
+     - -29.50
+     - -29.91
    * - P bit 4
-     - -25.47
-     - -25.18
+     - -25.40
+     - -25.27
    * - N bit 3
-     - -43.51
-     - -44.15
+     - -44.77
+     - -44.94
    * - P bit 3
-     - -42.49
-     - -41.83
+     - -42.83
+     - -42.81
    * - N bit 2
-     - -41.68
-     - -44.60
+     - -43.00
+     - -44.59
    * - P bit 2
-     - -39.15
-     - -37.81
+     - -39.01
+     - -38.41
 
-At slow and fast, N bit 4 10 % large reads -28.57 dB and -29.61 dB, and the
-bits 2 and 3 cases from -40.09 dB to -44.70 dB. Every bit's edge delay and
-switching charge set to zero moves the tt figure by 0.1 dB only (-49.40 dB),
-so the row does not see them.
+Every bit's delay and switching charge set to zero reads -49.40 dB at tt,
+-46.85 dB at slow and -51.06 dB at fast, so the row now sees the delays. The switching charges alone
+set to zero move it by less than 0.1 dB.

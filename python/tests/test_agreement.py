@@ -63,6 +63,15 @@ def test_delay_is_not_fitted_away():
     assert result.difference_db == pytest.approx(20 * math.log10(2 * math.sin(math.pi * 0.01)), abs=1e-6)
 
 
+def test_lead_of_the_first_tone_runs_misses_the_row():
+    # the first tone runs found the model 17 ns ahead of the transistors at the tone at tt
+    tone = 1e6 / 32
+    count = 32 * 64
+    shift = 2 * np.pi * tone * 17e-9
+    model = sine(periods=1, count=count, phase=shift)
+    assert record_difference(model, sine(periods=1, count=count), 1).difference_db > LIMIT_DB
+
+
 def test_difference_is_taken_against_the_transistors_tone():
     small = record_difference(sine(amplitude=0.1), sine(amplitude=0.125), PERIODS)
     large = record_difference(sine(amplitude=0.125), sine(amplitude=0.1), PERIODS)
@@ -106,7 +115,7 @@ def test_ideal_hold_fails_against_a_two_pole_loop():
     grid = edge_time(first) + np.arange((last - first) * POINTS) * CLOCK_PERIOD / POINTS
     transistors = np.interp(grid, time, volts)
     model = ideal_hold(sequence, first, last - first, POINTS, LSB)
-    assert record_difference(model, transistors, (last - first) // 32).difference_db > LIMIT_DB + 10
+    assert record_difference(model, transistors, (last - first) // 32).difference_db > LIMIT_DB + 25
 
 
 def test_ideal_hold_fails_against_the_nominal_model(tmp_path):
@@ -117,4 +126,4 @@ def test_ideal_hold_fails_against_the_nominal_model(tmp_path):
     reference = run_model(tmp_path, parameters, sequence, leak_on=1, first_edge=first, points=POINTS)
     lsb = parameters["n_current_0"] * CLOCK_PERIOD / parameters["capacitance"]
     model = ideal_hold(sequence, first, last - first, POINTS, lsb)
-    assert record_difference(model, reference, (last - first) // 32).difference_db > LIMIT_DB + 5
+    assert record_difference(model, reference, (last - first) // 32).difference_db > LIMIT_DB + 15
