@@ -5,12 +5,12 @@ import re
 
 import numpy as np
 
-from .sequence import MID_CODE, Sequence
+from .sequence import CLEAR_CLOCKS, MID_CODE, Sequence
 from .waveform import CLOCK_PERIOD, MeasurementError, edge_time
 
 BITS = 6
 RELEASE_EDGE = 1
-FIRST_PULSE_EDGE = 12    # two clocks after the first step the logic delivers
+FIRST_PULSE_EDGE = RELEASE_EDGE + CLEAR_CLOCKS + 1    # one idle clock after clear
 PULSE_SPACING = 2 * CLOCK_PERIOD
 PULSE_WIDTH = CLOCK_PERIOD
 CENTROID_WINDOW = 0.9e-6   # each side of a pulse's middle, clear of its neighbours
