@@ -43,9 +43,10 @@ def bit_cells(time, current, side):
     current is the array's current into sum with sum held at vcm, while each
     bit of side ("n" or "p") is on for one clock in turn, driven through the
     macro's logic from the bench's clock. A bit's current is its mean over
-    the last 40% of its pulse, its delay the shift of the pulse's centroid
-    from the middle of its nominal clock, and its charge what the pulse
-    delivers beyond current times width. N currents leave sum, so their sign is
+    the last 40% of its pulse, and its charge what the pulse delivers beyond
+    current times width. Its delay, from the nominal clock edge, gives the
+    model's pulse (the current for one clock and the charge at turn-on) the
+    measured pulse's centroid. N currents leave sum, so their sign is
     turned to give positive figures, and a cell of the wrong sign fails.
     """
     time = np.asarray(time, dtype=float)
@@ -83,15 +84,19 @@ def bit_cells(time, current, side):
         if not cell > 0:
             raise MeasurementError(f"{side} bit {bit} drives {cell:.3g} A, of the wrong sign")
 
-        # The cells settle with a tail of tens of nanoseconds, so the centroid
-        # and not the 50 % crossing gives the delay that the signal band sees.
+        # The cells settle with a tail of tens of nanoseconds, so the delay that
+        # the signal band sees is set by the pulse's centroid, not by its 50 %
+        # crossings. The model delivers the charge at turn-on, which moves its
+        # own centroid by half a clock times charge over area.
         area = float(np.trapezoid(level[window], time[window]))
-        delay = float(np.trapezoid(level[window] * (time[window] - middle), time[window])) / area
+        moment = float(np.trapezoid(level[window] * (time[window] - middle), time[window]))
+        charge = area - cell * PULSE_WIDTH
+        delay = (moment + charge * PULSE_WIDTH / 2) / area
         if not delay >= 0:
             raise MeasurementError(f"{side} bit {bit} leads its clock edge by {-delay:.3g} s")
         parameters[f"{side}_current_{bit}"] = cell
         parameters[f"{side}_delay_{bit}"] = delay
-        parameters[f"{side}_charge_{bit}"] = area - cell * PULSE_WIDTH
+        parameters[f"{side}_charge_{bit}"] = charge
     return parameters
 
 

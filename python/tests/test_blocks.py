@@ -62,6 +62,15 @@ def test_bit_cells_delay_counts_a_slow_tail():
         assert cells[f"n_current_{bit}"] == pytest.approx(UNIT * 2 ** bit, rel=1e-4)
 
 
+def test_bit_cells_delay_keeps_a_turn_on_charge_apart():
+    # 3 % of a clock's charge at turn-on moves the centroid by 15 ns, but not the delay;
+    # the spike lies 20 ns after the edge, which the model cannot place, so 0.6 ns are left
+    currents = binary()
+    cells = bit_cells(*array_run("p", currents, {"p_1": 0.03 * currents["p_1"] * PULSE_WIDTH}), "p")
+    assert cells["p_charge_1"] == pytest.approx(0.03 * currents["p_1"] * PULSE_WIDTH, rel=0.05)
+    assert cells["p_delay_1"] == pytest.approx(DELAY + TAU, abs=1e-9)
+
+
 def test_bit_cells_take_a_repeated_instant():
     time, current = array_run("p", binary())
     time = np.insert(time, 5000, time[5000])
