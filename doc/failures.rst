@@ -319,3 +319,14 @@ With the co-simulated logic in the array run, ngspice printed one instant
 twice, at a logic event, and the bit cell measurement refused the table as a
 time axis that does not rise. A repeated instant is now taken once, with its
 later value, and a time axis that goes back still fails.
+
+Bit delay pulled ahead of the clock by a switching charge
+---------------------------------------------------------
+
+The first model bench run with the centroid delays stopped at mismatch
+sample 1 at tt, because P bit 1 read 4.5 ns ahead of its clock edge. That bit
+delivered 0.7 fC beyond its current times the clock at turn-on, about 3 % of
+its pulse, and charge half a clock before the pulse's middle pulls the
+centroid 15 ns early. The model already delivers that charge at turn-on, so
+the delay is now the one at which the model's pulse, charge included, has the
+measured centroid (11.1 ns for that bit).

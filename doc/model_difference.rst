@@ -15,9 +15,9 @@ op-amp's offset is not in the model's vcm. The difference of the means is
 printed as ``model_offset_mv``. Nothing else is fitted, so a delay or a gain
 between the records counts in full. The row ``model_difference`` in
 ``signoff/elaramp.toml`` holds it to at most -49.8 dB at every corner. The
-limit lies 2.2 dB below the model's worst measurement (-52.02 dB at slow)
-and 2.2 dB above the lowest figure of the faults below (-47.57 dB, the
-dropped load at tt).
+limit lies 2.2 dB below the model's worst figure (-51.99 dB at slow) and
+2.2 dB above the lowest figure of the faults below (-47.58 dB, the dropped
+load at tt).
 
 Bit delays
 ----------
@@ -26,10 +26,14 @@ The array block run (``bench/blocks_array.sp``) takes its bits from codes on
 the pins, through the bench fixture's clock (2 ns edges through 1 kOhm), the
 logic's bridges and co-simulated RTL, and the kit's output cells, as in the
 macro's netlist. The codes step each bit of one side alone for one clock, two
-clocks apart. Each bit's delay is the shift of its current pulse's centroid
-from the middle of its nominal clock, because the cells settle with a tail of
-tens of nanoseconds and the signal band sees the centroid, not the 50 %
-crossing. The delays of the tone runs below are:
+clocks apart. The cells settle with a tail of tens of nanoseconds, so the
+signal band sees each pulse's centroid, not its 50 % crossings. A bit's
+delay, from the nominal clock edge, is therefore the one at which the model's
+pulse (the bit's current for one clock and its switching charge at turn-on)
+has the centroid of the measured pulse. Without the charge term, a mismatch
+sample at tt whose P bit 1 delivered 0.7 fC at turn-on put that bit 4.5 ns
+ahead of its clock. The delays from the array runs of the tone runs below
+are:
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +44,13 @@ crossing. The delays of the tone runs below are:
      - slow
      - fast
    * - N bits 0 to 5
-     - 9.87 to 10.38
-     - 10.69 to 11.44
-     - 8.54 to 9.20
+     - 9.68 to 10.31
+     - 10.75 to 11.34
+     - 8.41 to 9.44
    * - P bits 0 to 5
-     - 8.92 to 11.46
-     - 9.46 to 11.64
-     - 8.40 to 10.60
+     - 8.66 to 11.18
+     - 9.38 to 11.83
+     - 8.01 to 10.53
 
 The earlier array run, with ideal pulses at the buffers' inputs and the 50 %
 crossings, gave 0.11 ns to 0.36 ns at the three corners. With the logic path
@@ -60,9 +64,13 @@ Measured
 
 Tone bench runs (``signoff sim signoff/elaramp.toml tone --corner C``) of
 b8d6c75, core extracted, other blocks schematic, schematic op-amp, logic
-co-simulated from RTL, with the transistors printed every 5 ns. The first runs
-(tt of a1d9ec4, slow and fast of ce54eb7), with the earlier array run, are
-given beside them. Their transistor records are identical to these.
+co-simulated from RTL, with the transistors printed every 5 ns. That commit
+took the bare centroid as the delay. The model of 333c61d, which adds the
+charge term, was then run alone with the parameters from the same block runs
+against the same transistor records, which is the bench's own comparison
+without rerunning the transistors. The first runs (tt of a1d9ec4, slow and
+fast of ce54eb7), with the earlier array run, have identical transistor
+records.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +80,11 @@ given beside them. Their transistor records are identical to these.
      - tt
      - slow
      - fast
-   * - ``model_difference_db``
+   * - ``model_difference_db``, 333c61d
+     - -56.29
+     - -51.99
+     - -58.81
+   * - the same, tone runs of b8d6c75
      - -56.20
      - -52.02
      - -58.85
@@ -88,16 +100,16 @@ given beside them. Their transistor records are identical to these.
      - -58.57
      - -58.30
      - -59.02
-   * - ``model_image_dbc``
-     - -58.59
+   * - ``model_image_dbc``, 333c61d
+     - -58.58
      - -58.34
      - -59.02
 
 Most of what is left lies at the tone, as a lead of the model with the gain
-nearly equal. At tt, 88.5 % of the difference's power is at the tone, where
-the model leads by 7.4 ns, and the images near 1 MHz and 2 MHz lead by
--0.1 ns to 2.6 ns. At slow the tone holds 95.8 % and leads by 12.5 ns, and at
-fast 74.9 % with a lead of 5.0 ns.
+nearly equal. At tt, 88.4 % of the difference's power is at the tone, where
+the model leads by 7.3 ns. At slow the tone holds 95.9 % and leads by
+12.5 ns, and at fast 75.2 % with a lead of 5.1 ns. In the tone runs of
+b8d6c75 the images near 1 MHz and 2 MHz led by -0.1 ns to 2.6 ns at tt.
 
 Most of that lead is the loop fit (``python/elaramp/loop.py``), whose
 transimpedance to ``out`` leads the loop's AC run at the tone by 4.65 ns at
@@ -114,9 +126,8 @@ Faults
 ------
 
 Each model fault is a patch applied to a copy of the project, whose model is
-run with the parameter file of the tone run at the same corner against its
-transistor record (the tone bench's own comparison, without rerunning the
-transistors):
+run with the parameters of 333c61d from the tone run's block runs at the same
+corner against its transistor record:
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +140,8 @@ transistors):
      - fast
    * - without the output load (the loop's second pole dropped)
      - ``tests/faults/model_no_load.patch``
-     - -47.57
-     - -46.23
+     - -47.58
+     - -46.22
      - -47.05
    * - bit 4 of the N array 10 % large
      - ``tests/faults/model_bit4_tenth.patch``
@@ -140,7 +151,8 @@ transistors):
 
 The no-load copy's model image reads -57.58 dBc at tt, 0.99 dB from the
 transistors', inside the 3 dB agreement. The bit 4 copy's reads -65.51 dBc, so
-it also misses the agreement row.
+it also misses the agreement row. With the bare centroid of b8d6c75 the
+copies read within 0.01 dB of these.
 
 The ideal first-order hold is held to the row by unit tests on synthetic
 records (``python/tests/test_agreement.py``): against a two-pole loop crossing
@@ -148,8 +160,8 @@ at 350 kHz with 70° of margin it reads -21.5 dB, and against the nominal model
 with its leak -33.6 dB. Against the transistor records it reads -35.48 dB
 (tt), -33.37 dB (slow) and -21.48 dB (fast).
 
-The same records, with only the model rerun and one parameter changed, show
-what else the row sees at tt:
+The same records, with only the model of b8d6c75 rerun and one parameter
+changed, show what else the row sees at tt:
 
 .. list-table::
    :header-rows: 1
@@ -178,5 +190,5 @@ what else the row sees at tt:
      - -38.41
 
 Every bit's delay and switching charge set to zero reads -49.40 dB at tt,
--46.85 dB at slow and -51.06 dB at fast, so the row now sees the delays. The switching charges alone
-set to zero move it by less than 0.1 dB.
+-46.85 dB at slow and -51.06 dB at fast, so the row now sees the delays. The
+switching charges alone set to zero move it by less than 0.1 dB.
