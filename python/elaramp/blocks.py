@@ -44,9 +44,9 @@ def bit_cells(time, current, side):
     bit of side ("n" or "p") is on for one clock in turn, driven through the
     macro's logic from the bench's clock. A bit's current is its mean over
     the last 40% of its pulse, and its charge what the pulse delivers beyond
-    current times width. Its delay, from the nominal clock edge, gives the
-    model's pulse (the current for one clock and the charge at turn-on) the
-    measured pulse's centroid. N currents leave sum, so their sign is
+    current times width. The side's delay, from the nominal clock edge,
+    gives the model's pulses (each bit's current for one clock and its charge
+    at turn-on) the centroid of the measured ones, taken together. N currents leave sum, so their sign is
     turned to give positive figures, and a cell of the wrong sign fails.
     """
     time = np.asarray(time, dtype=float)
@@ -73,6 +73,7 @@ def bit_cells(time, current, side):
     sign = -1.0 if side == "n" else 1.0
     level = sign * (current - baseline)
     parameters = {}
+    areas, moments = [], []
     for bit in range(BITS):
         start = pulse_start(bit)
         middle = start + PULSE_WIDTH / 2
@@ -84,19 +85,24 @@ def bit_cells(time, current, side):
         if not cell > 0:
             raise MeasurementError(f"{side} bit {bit} drives {cell:.3g} A, of the wrong sign")
 
-        # The cells settle with a tail of tens of nanoseconds, so the delay that
-        # the signal band sees is set by the pulse's centroid, not by its 50 %
-        # crossings. The model delivers the charge at turn-on, which moves its
-        # own centroid by half a clock times charge over area.
         area = float(np.trapezoid(level[window], time[window]))
         moment = float(np.trapezoid(level[window] * (time[window] - middle), time[window]))
         charge = area - cell * PULSE_WIDTH
-        delay = (moment + charge * PULSE_WIDTH / 2) / area
-        if not delay >= 0:
-            raise MeasurementError(f"{side} bit {bit} leads its clock edge by {-delay:.3g} s")
         parameters[f"{side}_current_{bit}"] = cell
-        parameters[f"{side}_delay_{bit}"] = delay
         parameters[f"{side}_charge_{bit}"] = charge
+        # the model delivers the charge at turn-on, half a clock before the middle
+        areas.append(area)
+        moments.append(moment + charge * PULSE_WIDTH / 2)
+
+    # The cells settle with a tail of tens of nanoseconds, so the signal band
+    # sees the pulses' centroids, not their 50 % crossings. The small bits of
+    # some mismatch samples still settle through the whole clock, so one delay
+    # is taken for the side, weighted by each bit's pulse.
+    delay = sum(moments) / sum(areas)
+    if not delay >= 0:
+        raise MeasurementError(f"side {side} leads its clock edge by {-delay:.3g} s")
+    for bit in range(BITS):
+        parameters[f"{side}_delay_{bit}"] = delay
     return parameters
 
 
