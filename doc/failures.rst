@@ -327,6 +327,9 @@ The first model bench run with the centroid delays stopped at mismatch
 sample 1 at tt, because P bit 1 read 4.5 ns ahead of its clock edge. That bit
 delivered 0.7 fC beyond its current times the clock at turn-on, about 3 % of
 its pulse, and charge half a clock before the pulse's middle pulls the
-centroid 15 ns early. The model already delivers that charge at turn-on, so
-the delay is now the one at which the model's pulse, charge included, has the
-measured centroid (11.1 ns for that bit).
+centroid 15 ns early. With the charge counted at turn-on, as the model
+delivers it, the next run stopped on N bit 0 of both samples, which settles
+through the whole clock and came out up to 30 ns ahead. One delay is now taken
+for each side, from the centroid of all its pulses together with each charge
+at turn-on, so the large bits weigh most (10.0 ns and 8.9 ns for the N and P
+sides of sample 1).

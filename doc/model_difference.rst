@@ -14,9 +14,9 @@ record's own mean is removed first, because the output is AC-coupled and the
 op-amp's offset is not in the model's vcm. The difference of the means is
 printed as ``model_offset_mv``. Nothing else is fitted, so a delay or a gain
 between the records counts in full. The row ``model_difference`` in
-``signoff/elaramp.toml`` holds it to at most -49.8 dB at every corner. The
-limit lies 2.2 dB below the model's worst figure (-51.99 dB at slow) and
-2.2 dB above the lowest figure of the faults below (-47.58 dB, the dropped
+``signoff/elaramp.toml`` holds it to at most -49.7 dB at every corner. The
+limit lies 2.2 dB below the model's worst figure (-51.89 dB at slow) and
+2.2 dB above the lowest figure of the faults below (-47.54 dB, the dropped
 load at tt).
 
 Bit delays
@@ -27,13 +27,14 @@ the pins, through the bench fixture's clock (2 ns edges through 1 kOhm), the
 logic's bridges and co-simulated RTL, and the kit's output cells, as in the
 macro's netlist. The codes step each bit of one side alone for one clock, two
 clocks apart. The cells settle with a tail of tens of nanoseconds, so the
-signal band sees each pulse's centroid, not its 50 % crossings. A bit's
-delay, from the nominal clock edge, is therefore the one at which the model's
-pulse (the bit's current for one clock and its switching charge at turn-on)
-has the centroid of the measured pulse. Without the charge term, a mismatch
-sample at tt whose P bit 1 delivered 0.7 fC at turn-on put that bit 4.5 ns
-ahead of its clock. The delays from the array runs of the tone runs below
-are:
+signal band sees each pulse's centroid, not its 50 % crossings. The delay of
+a side, from the nominal clock edge, is therefore the one at which the
+model's pulses (each bit's current for one clock and its switching charge at
+turn-on) have the centroid of the measured pulses taken together, so the
+large bits weigh most. Bit by bit, the small bits of the mismatch samples at
+tt came out ahead of their clock (to -30 ns), because they settle through
+the whole clock or deliver their charge as a spike at turn-on. The delays
+from the array runs of the tone runs below are:
 
 .. list-table::
    :header-rows: 1
@@ -43,14 +44,14 @@ are:
      - tt
      - slow
      - fast
-   * - N bits 0 to 5
-     - 9.68 to 10.31
-     - 10.75 to 11.34
-     - 8.41 to 9.44
-   * - P bits 0 to 5
-     - 8.66 to 11.18
-     - 9.38 to 11.83
-     - 8.01 to 10.53
+   * - N side
+     - 10.24
+     - 10.97
+     - 9.24
+   * - P side
+     - 9.00
+     - 9.52
+     - 8.34
 
 The earlier array run, with ideal pulses at the buffers' inputs and the 50 %
 crossings, gave 0.11 ns to 0.36 ns at the three corners. With the logic path
@@ -65,8 +66,8 @@ Measured
 Tone bench runs (``signoff sim signoff/elaramp.toml tone --corner C``) of
 b8d6c75, core extracted, other blocks schematic, schematic op-amp, logic
 co-simulated from RTL, with the transistors printed every 5 ns. That commit
-took the bare centroid as the delay. The model of 333c61d, which adds the
-charge term, was then run alone with the parameters from the same block runs
+took the bare centroid of each bit as its delay. The model of 332a81f, with
+one delay a side, was then run alone with the parameters from the same block runs
 against the same transistor records, which is the bench's own comparison
 without rerunning the transistors. The first runs (tt of a1d9ec4, slow and
 fast of ce54eb7), with the earlier array run, have identical transistor
@@ -80,10 +81,10 @@ records.
      - tt
      - slow
      - fast
-   * - ``model_difference_db``, 333c61d
-     - -56.29
-     - -51.99
-     - -58.81
+   * - ``model_difference_db``, 332a81f
+     - -56.09
+     - -51.89
+     - -58.64
    * - the same, tone runs of b8d6c75
      - -56.20
      - -52.02
@@ -92,23 +93,23 @@ records.
      - -49.51
      - -46.94
      - -51.15
-   * - ``model_offset_mv``
-     - 0.028
-     - 0.075
-     - 0.077
+   * - ``model_offset_mv``, 332a81f
+     - 0.027
+     - 0.076
+     - 0.076
    * - ``image_dbc`` (transistors)
      - -58.57
      - -58.30
      - -59.02
-   * - ``model_image_dbc``, 333c61d
-     - -58.58
+   * - ``model_image_dbc``, 332a81f
+     - -58.59
      - -58.34
      - -59.02
 
 Most of what is left lies at the tone, as a lead of the model with the gain
-nearly equal. At tt, 88.4 % of the difference's power is at the tone, where
-the model leads by 7.3 ns. At slow the tone holds 95.9 % and leads by
-12.5 ns, and at fast 75.2 % with a lead of 5.1 ns. In the tone runs of
+nearly equal. At tt, 88.6 % of the difference's power is at the tone, where
+the model leads by 7.5 ns. At slow the tone holds 96.1 % and leads by
+12.7 ns, and at fast 75.0 % with a lead of 5.2 ns. In the tone runs of
 b8d6c75 the images near 1 MHz and 2 MHz led by -0.1 ns to 2.6 ns at tt.
 
 Most of that lead is the loop fit (``python/elaramp/loop.py``), whose
@@ -126,7 +127,7 @@ Faults
 ------
 
 Each model fault is a patch applied to a copy of the project, whose model is
-run with the parameters of 333c61d from the tone run's block runs at the same
+run with the parameters of 332a81f from the tone run's block runs at the same
 corner against its transistor record:
 
 .. list-table::
@@ -140,19 +141,19 @@ corner against its transistor record:
      - fast
    * - without the output load (the loop's second pole dropped)
      - ``tests/faults/model_no_load.patch``
-     - -47.58
-     - -46.22
-     - -47.05
+     - -47.54
+     - -46.19
+     - -47.02
    * - bit 4 of the N array 10 % large
      - ``tests/faults/model_bit4_tenth.patch``
      - -29.50
-     - -28.88
+     - -28.87
      - -29.79
 
 The no-load copy's model image reads -57.58 dBc at tt, 0.99 dB from the
 transistors', inside the 3 dB agreement. The bit 4 copy's reads -65.51 dBc, so
-it also misses the agreement row. With the bare centroid of b8d6c75 the
-copies read within 0.01 dB of these.
+it also misses the agreement row. With the bit delays of b8d6c75 the copies
+read within 0.05 dB of these.
 
 The ideal first-order hold is held to the row by unit tests on synthetic
 records (``python/tests/test_agreement.py``): against a two-pole loop crossing
