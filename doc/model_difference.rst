@@ -31,9 +31,9 @@ signal band sees each pulse's centroid, not its 50 % crossings. The delay of
 a side, from the nominal clock edge, is therefore the one at which the
 model's pulses (each bit's current for one clock and its switching charge at
 turn-on) have the centroid of the measured pulses taken together, so the
-large bits weigh most. Bit by bit, the small bits of the mismatch samples at
-tt came out ahead of their clock (to -30 ns), because they settle through
-the whole clock or deliver their charge as a spike at turn-on. The delays
+large bits weigh most. Taken bit by bit, the small bits of the mismatch
+samples at tt came out up to 30 ns ahead of their clock, because they settle
+through the whole clock or deliver their charge as a spike at turn-on. The delays
 from the array runs of the tone runs below are:
 
 .. list-table::
