@@ -69,7 +69,8 @@ co-simulated from RTL, with the transistors printed every 5 ns. That commit
 took the bare centroid of each bit as its delay. The model of 332a81f, with
 one delay a side, was then run alone with the parameters from the same block runs
 against the same transistor records, which is the bench's own comparison
-without rerunning the transistors. The first runs (tt of a1d9ec4, slow and
+without rerunning the transistors. A whole tone run at slow of 332a81f read
+the same -51.89 dB. The first runs (tt of a1d9ec4, slow and
 fast of ce54eb7), with the earlier array run, have identical transistor
 records.
 
