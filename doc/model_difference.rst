@@ -14,125 +14,156 @@ record's own mean is removed first, because the output is AC-coupled and the
 op-amp's offset is not in the model's vcm. The difference of the means is
 printed as ``model_offset_mv``. Nothing else is fitted, so a delay or a gain
 between the records counts in full. The row ``model_difference`` in
-``signoff/elaramp.toml`` holds it to at most -46.0 dB at every corner. The
-limit lies 0.94 dB above the worst first measurement (slow), and every fault
-below reads above it at every corner where it was run.
+``signoff/elaramp.toml`` holds it to at most -49.7 dB at every corner. The
+limit lies 2.2 dB below the model's worst figure (-51.89 dB at slow) and
+2.2 dB above the lowest figure of the faults below (-47.54 dB, the dropped
+load at tt).
+
+Bit delays
+----------
+
+The array block run (``bench/blocks_array.sp``) takes its bits from codes on
+the pins, through the bench fixture's clock (2 ns edges through 1 kOhm), the
+logic's bridges and co-simulated RTL, and the kit's output cells, as in the
+macro's netlist. The codes step each bit of one side alone for one clock, two
+clocks apart. The cells settle with a tail of tens of nanoseconds, so the
+signal band sees each pulse's centroid, not its 50 % crossings. The delay of
+a side, from the nominal clock edge, is therefore the one at which the
+model's pulses (each bit's current for one clock and its switching charge at
+turn-on) have the centroid of the measured pulses taken together, so the
+large bits weigh most. Taken bit by bit, the small bits of the mismatch
+samples at tt came out up to 30 ns ahead of their clock, because they settle
+through the whole clock or deliver their charge as a spike at turn-on. The delays
+from the array runs of the tone runs below are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bit delay (ns)
+     - tt
+     - slow
+     - fast
+   * - N side
+     - 10.24
+     - 10.97
+     - 9.24
+   * - P side
+     - 9.00
+     - 9.52
+     - 8.34
+
+The earlier array run, with ideal pulses at the buffers' inputs and the 50 %
+crossings, gave 0.11 ns to 0.36 ns at the three corners. With the logic path
+and the 50 % crossings, scratch array runs gave 3.27 ns to 3.98 ns at tt,
+3.46 ns to 4.05 ns at slow and 3.19 ns to 3.84 ns at fast. About 1 ns of that
+is the clock pin reaching vdd/2, and the rest the bridges and output cells.
+The centroid adds about 6 ns more.
 
 Measured
 --------
 
-Tone bench runs (``signoff sim signoff/elaramp.toml tone --corner C``), core
-extracted, other blocks schematic, schematic op-amp, logic co-simulated from
-RTL, with the transistors printed every 5 ns. The tt run is of a1d9ec4, and
-the slow and fast runs of ce54eb7, whose tone bench differs only in the block
-runs' return value.
+Tone bench runs (``signoff sim signoff/elaramp.toml tone --corner C``) of
+b8d6c75, core extracted, other blocks schematic, schematic op-amp, logic
+co-simulated from RTL, with the transistors printed every 5 ns. That commit
+took the bare centroid of each bit as its delay. The model of 332a81f, with
+one delay a side, was then run alone with the parameters from the same block runs
+against the same transistor records, which is the bench's own comparison
+without rerunning the transistors. A whole tone run at slow of 332a81f read
+the same -51.89 dB. The first runs (tt of a1d9ec4, slow and
+fast of ce54eb7), with the earlier array run, have identical transistor
+records.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 20
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - slow
      - fast
-   * - ``model_difference_db``
+   * - ``model_difference_db``, 332a81f
+     - -56.09
+     - -51.89
+     - -58.64
+   * - the same, tone runs of b8d6c75
+     - -56.20
+     - -52.02
+     - -58.85
+   * - the same, first runs
      - -49.51
      - -46.94
      - -51.15
-   * - ``model_offset_mv``
-     - 0.050
-     - 0.088
-     - 0.065
+   * - ``model_offset_mv``, 332a81f
+     - 0.027
+     - 0.076
+     - 0.076
    * - ``image_dbc`` (transistors)
      - -58.57
      - -58.30
      - -59.02
-   * - ``model_image_dbc``
-     - -58.57
-     - -58.35
-     - -59.01
+   * - ``model_image_dbc``, 332a81f
+     - -58.59
+     - -58.34
+     - -59.02
 
-Most of the difference lies at the tone, as a lead of the model over the
-transistors with the gain nearly equal. At tt, 97.5 % of its power is at the
-tone, a lead of 0.19° (17 ns) with the gain equal within 5 ppm. At slow,
-98.7 % is at the tone, a lead of 0.26° (23 ns). The loop fit's transimpedance
-leads the loop's AC run by about 4.5 ns at the tone at tt. At the images near
-1 MHz and 2 MHz the model leads by 9 ns to 14 ns at every corner, which reads
-as a delay that the model leaves out.
+Most of what is left lies at the tone, as a lead of the model with the gain
+nearly equal. At tt, 88.6 % of the difference's power is at the tone, where
+the model leads by 7.5 ns. At slow the tone holds 96.1 % and leads by
+12.7 ns, and at fast 75.0 % with a lead of 5.2 ns. In the tone runs of
+b8d6c75 the images near 1 MHz and 2 MHz led by -0.1 ns to 2.6 ns at tt.
 
-Part of it is the logic path. A short run of the whole circuit at tt through
-a few steps, made outside the project's benches and not kept, shows the clock
-at vdd/2 1.0 ns after its nominal edge, the logic's bridge outputs crossing at
-3.3 ns to 4.0 ns, and the switch gates of bits 0 of either side at 3.5 ns to
-4.3 ns. The array run drives the bit buffers directly, so the model starts
-every switching delay at the clock's edge. The rest has not been traced.
-Rerunning the model alone against the stored tt record, with every bit's delay
-made longer, gives:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Delay added
-     - ``model_difference_db``
-     - The same without the output load
-   * - none
-     - -49.51
-     - -45.45
-   * - 4 ns
-     - -51.80
-     - -46.39
-   * - 8 ns
-     - -54.86
-     - -47.26
-   * - 11 ns
-     - -58.05
-     - -47.79
-   * - 15 ns
-     - -64.12
-     - -48.25
+Most of that lead is the loop fit (``python/elaramp/loop.py``), whose
+transimpedance to ``out`` leads the loop's AC run at the tone by 4.65 ns at
+tt, 9.52 ns at slow and 2.24 ns at fast. The fit weighs every frequency of the
+AC run alike, up to 100 MHz, where the four states cannot follow the
+op-amp. Weighting the band up to 5 MHz ten times brings that lead under
+0.7 ns at every corner, and in model runs against the stored records the
+difference to about -62 dB (tt) and -61 dB (slow). The fit's error on ``sum``
+at 100 MHz then grows to 0.53 dB at tt and 0.62 dB at slow, beyond the 0.5 dB
+that the bench requires of the fit, so the weighting is not used. A state for
+the op-amp's high-frequency path would be needed to meet both.
 
 Faults
 ------
 
-Each fault was run once, as the whole tone bench at tt on a copy of the
-project with the patch applied:
+Each model fault is a patch applied to a copy of the project, whose model is
+run with the parameters of 332a81f from the tone run's block runs at the same
+corner against its transistor record:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 25 15 20
+   :widths: 40 15 15 15 15
 
    * - Model
      - Patch
-     - Copy of
-     - ``model_difference_db``
+     - tt
+     - slow
+     - fast
    * - without the output load (the loop's second pole dropped)
      - ``tests/faults/model_no_load.patch``
-     - 5fd07a1, block runs of 04c5d2b
-     - -45.45
+     - -47.54
+     - -46.19
+     - -47.02
    * - bit 4 of the N array 10 % large
      - ``tests/faults/model_bit4_tenth.patch``
-     - e435b95
-     - -29.25
+     - -29.50
+     - -28.87
+     - -29.79
 
-The no-load copy's model image read -57.56 dBc, 1.00 dB from the
-transistors', inside the 3 dB agreement. The bit 4 copy's model image read
--65.39 dBc, 6.82 dB from the transistors', so it also misses the agreement
-row. Rerunning the model alone without its load against the stored transistor
-records of the slow and fast runs gives -43.96 dB and -45.27 dB, so the
-dropped pole misses the row at every corner, by 0.55 dB at tt, 2.0 dB at slow
-and 0.73 dB at fast. That margin is thin, because the fault and the model's
-own residual lead are of the same size.
+The no-load copy's model image reads -57.58 dBc at tt, 0.99 dB from the
+transistors', inside the 3 dB agreement. The bit 4 copy's reads -65.51 dBc, so
+it also misses the agreement row. With the bit delays of b8d6c75 the copies
+read within 0.05 dB of these.
 
 The ideal first-order hold is held to the row by unit tests on synthetic
 records (``python/tests/test_agreement.py``): against a two-pole loop crossing
 at 350 kHz with 70° of margin it reads -21.5 dB, and against the nominal model
-with its leak -33.6 dB. Against the stored transistor records it reads
--35.48 dB (tt), -33.37 dB (slow) and -21.48 dB (fast).
+with its leak -33.6 dB. Against the transistor records it reads -35.48 dB
+(tt), -33.37 dB (slow) and -21.48 dB (fast).
 
-The same stored record, with only the model rerun and one parameter changed,
-shows what else the row sees at tt. These are model runs against the stored
-transistor record, not tone bench runs:
+The same records, with only the model of b8d6c75 rerun and one parameter
+changed, show what else the row sees at tt:
 
 .. list-table::
    :header-rows: 1
@@ -142,25 +173,24 @@ transistor record, not tone bench runs:
      - 10 % large
      - 10 % small
    * - N bit 4
-     - -29.25
-     - -30.09
+     - -29.50
+     - -29.91
    * - P bit 4
-     - -25.47
-     - -25.18
+     - -25.40
+     - -25.27
    * - N bit 3
-     - -43.51
-     - -44.15
+     - -44.77
+     - -44.94
    * - P bit 3
-     - -42.49
-     - -41.83
+     - -42.83
+     - -42.81
    * - N bit 2
-     - -41.68
-     - -44.60
+     - -43.00
+     - -44.59
    * - P bit 2
-     - -39.15
-     - -37.81
+     - -39.01
+     - -38.41
 
-At slow and fast, N bit 4 10 % large reads -28.57 dB and -29.61 dB, and the
-bits 2 and 3 cases from -40.09 dB to -44.70 dB. Every bit's edge delay and
-switching charge set to zero moves the tt figure by 0.1 dB only (-49.40 dB),
-so the row does not see them.
+Every bit's delay and switching charge set to zero reads -49.40 dB at tt,
+-46.85 dB at slow and -51.06 dB at fast, so the row now sees the delays. The
+switching charges alone set to zero move it by less than 0.1 dB.
