@@ -54,12 +54,13 @@ not met, it is on the pending list (``signoff/pending``).
      - The model integrates the state equations of the two-stage op-amp
        with the integrating capacitor, the load and the sum node. Their
        values are fitted to an AC run of current into ``sum`` (within
-       0.5 dB and 5 degrees, or the bench fails), and every bit's current,
-       edge delay and switching charge come from an array transient with
-       ``sum`` held at vcm, all at the bench's own corner and sample (see
-       C1). In the tone bench at tt (CI run on 44f44a5, core extracted)
-       the array runs read switching charges under 7e-4 of a clock's
-       charge and edge delays of 0.14 ns to 0.25 ns.
+       0.5 dB and 5 degrees, or the bench fails), and every bit's current
+       and switching charge and each side's delay come from an array
+       transient with ``sum`` held at vcm, driven through the macro's own
+       logic path, all at the bench's own corner and sample (see C1). The
+       delay is the centroid of the side's pulses from the nominal clock
+       edge, about 9 ns to 11 ns (the model comparison record), because
+       the cells settle with a tail of tens of nanoseconds.
      - ``tone`` bench model_difference_db at every corner (row
        model_difference, see E3), which the model with its output load
        dropped fails at every corner. ``make check-model`` holds the

@@ -223,10 +223,12 @@ with 2 for a measurement that cannot be read.
 Verilog. It instantiates the differentiator's RTL unchanged and integrates
 the small-signal state equations of the integrator (sum node, output, the
 op-amp's first stage and its Miller branch) with the trapezoidal rule at a
-fixed step of 1/64 of a clock. Its parameters come from three block runs at
-the bench's own corner and mismatch sample, made by `bench/blocks.py`: an
-array transient with `sum` held at vcm gives each bit's current, edge delay
-and switching charge for either sign, an AC run of the capacitor bank and
+fixed step of 1/64 of a clock. Its parameters come from block runs at
+the bench's own corner and mismatch sample, made by `bench/blocks.py`. An
+array transient, driven from codes on the pins through the macro's own clock
+input, co-simulated logic and output cells with `sum` held at vcm, gives each
+bit's current and switching charge for either sign and each side's delay
+(the centroid of its pulses from the nominal clock edge). An AC run of the capacitor bank and
 leak gives the capacitance at the trim code and the leak and clear
 conductances, and an AC run of the closed integrator with a current into
 `sum` gives the op-amp's values by a least-squares fit
