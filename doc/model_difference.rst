@@ -69,9 +69,9 @@ not kept: the earlier run of ce54eb7 and the one of 332a81f), the N side's
 mean current over the last 40 % of each pulse moved by -1.0 % (bit 0),
 +1.9 % (bit 1), +0.4 % (bit 2), -1.0 % (bit 3), -0.3 % (bit 4) and -0.2 %
 (bit 5). The model delivers each pulse's measured charge in both runs, so the
-measurement window does not explain it, and the cause was not traced. Bits 0
-and 1 have not settled within their clock in either run, one from above and
-the other from below. The model's SNDR follows: samples 1 and 2 read 46.94 dB
+measurement window does not explain it, and the cause was not traced. Bit 0
+has not settled within its clock in either run, from above in the earlier
+one and from below in this one. The model's SNDR follows: samples 1 and 2 read 46.94 dB
 and 48.77 dB with the earlier run and 50.68 dB and 50.02 dB with this one.
 The logic-path run is kept because it drives the cells as the whole circuit
 does, and this spread is an open question about how far a block run with one
