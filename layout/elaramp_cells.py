@@ -1,21 +1,7 @@
 import argparse
-import atexit
-import os
-import shutil
 import sys
-import tempfile
 
-kit_python = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [kit_python, os.path.join(kit_python, "pycell4klayout-api/source/python")]
-
-# The kit's PCell library writes its pre-processed modules under fixed names into the
-# temporary folder and deletes them again, so two runs at once (the fault copies of the
-# sign-off) delete each other's files. Each run gets a folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="elaramp_cells_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+from drawing import Drawing, nm, pya
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
@@ -48,30 +34,9 @@ VBP_X, VBPC_X = 214.0, 214.6
 N_SWITCH_BOTTOM, N_SWITCH_PITCH = 2.8, 5.0
 P_SWITCH_BOTTOM, P_SWITCH_PITCH = 52.0, 5.3
 
-layout = pya.Layout()
-layout.dbu = 0.001
-core = layout.create_cell("elaramp_cells")
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    core.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def via1(x, y):
-    square("via1", x, y, 0.095)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.095)
+drawing = Drawing("elaramp_cells", LAYERS)
+layout, core = drawing.layout, drawing.top
+rect, square, via1, via2, pcell = drawing.rect, drawing.square, drawing.via1, drawing.via2, drawing.pcell
 
 
 def poly_contact(x, y):
@@ -85,16 +50,6 @@ def port(layer, name, x, y):
     core.shapes(pin).insert(pya.Box(nm(x) - 50, nm(y) - 50, nm(x) + 50, nm(y) + 50))
     for purpose in (".pin", ".text"):
         core.shapes(layout.layer(*LAYERS[layer + purpose])).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params).cell_index()
-    return pcells[key]
 
 
 def place(cell, trans):
@@ -385,17 +340,6 @@ def centroid_offsets():
     return offsets
 
 
-def write_png(gds, png):
-    view = pya.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 480)
-
-
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
@@ -409,9 +353,4 @@ if __name__ == "__main__":
         off = [name for name, offset in offsets.items() if offset > 0.001]
         if off:
             sys.exit("centroid of %s not on the array centre" % ", ".join(off))
-    os.makedirs(os.path.dirname(arguments.gds) or ".", exist_ok=True)
-    layout.write(arguments.gds)
-    if arguments.png:
-        write_png(arguments.gds, arguments.png)
-    box = core.dbbox()
-    print("elaramp_cells: %.2f um by %.2f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
+    drawing.write(arguments.gds, arguments.png, (1000, 480))

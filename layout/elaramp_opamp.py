@@ -1,20 +1,6 @@
 import argparse
-import atexit
-import os
-import shutil
-import sys
-import tempfile
 
-kit_python = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [kit_python, os.path.join(kit_python, "pycell4klayout-api/source/python")]
-
-# The kit's PCell library writes its pre-processed modules under fixed names into the
-# temporary folder and deletes them again, so every run gets a folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="elaramp_opamp_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+from drawing import Drawing, nm, pya
 
 LAYERS = {
     "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
@@ -36,30 +22,9 @@ CHANNEL = ["vss", "vdda", "ibias", "tail", "inp", "inn", "mirror", "first", "out
 CC_SIDE = 43.95
 RZ_WIDTH, RZ_LENGTH = 0.5, 58.0
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("elaramp_opamp")
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def via1(x, y):
-    square("via1", x, y, 0.095)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.095)
+drawing = Drawing("elaramp_opamp", LAYERS)
+layout, top = drawing.layout, drawing.top
+rect, square, via1, via2, pcell = drawing.rect, drawing.square, drawing.via1, drawing.via2, drawing.pcell
 
 
 def port(name, x, y):
@@ -67,16 +32,6 @@ def port(name, x, y):
     top.shapes(layout.layer(*LAYERS["metal3.pin"])).insert(pya.Box(nm(x) - 150, nm(y) - 150, nm(x) + 150, nm(y) + 150))
     for purpose in ("metal3.pin", "metal3.text"):
         top.shapes(layout.layer(*LAYERS[purpose])).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params).cell_index()
-    return pcells[key]
 
 
 def place(cell, x, y):
@@ -251,25 +206,9 @@ for net, x in channel_x.items():
         port(net, x, min(ys))
 
 
-def write_png(gds, png):
-    view = pya.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 420)
-
-
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--png")
     arguments = parser.parse_args()
-    os.makedirs(os.path.dirname(arguments.gds) or ".", exist_ok=True)
-    layout.write(arguments.gds)
-    if arguments.png:
-        write_png(arguments.gds, arguments.png)
-    box = top.dbbox()
-    print("elaramp_opamp: %.2f um by %.2f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
+    drawing.write(arguments.gds, arguments.png, (900, 420))
