@@ -44,7 +44,7 @@ XPibc ibias vbpc ibsrc vdda sg13_lv_pmos w=34.2u l=2u ng=12 as=11.63p ad=11.63p 
 
 * power-up timer
 * start is high from the supplies' rise until clear first falls, or for about 15 to 31 us if
-* rst_n stays low (trial of the timer alone with a 1 um first inverter), and never again: a reset after power-up leaves the bias lines alone
+* rst_n stays low (a trial deck of the timer alone with a 1 um first inverter, not kept), and never again: a reset after power-up leaves the bias lines alone
 * two long devices in series charge armed at a few nA, and set the time with the capacitor
 XPtrk armed vss trickle vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPtrk2 trickle vss vdda vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
