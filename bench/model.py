@@ -27,8 +27,9 @@ sequence = tone_sequence(ramp_clocks=RAMP_CLOCKS, record_clocks=RECORD_CLOCKS, p
 first = sequence.points[0][0]
 folder = Path(os.environ["SIGNOFF_DIR"])
 
-# the noise current's seed is the mismatch sample's, so a sample always draws the same record
-seed = int(os.environ["SIGNOFF_SEED"])
+# The noise current's seed is the mismatch sample's, so a sample always draws the same record.
+# A corner's nominal run has no sample, and its noise takes seed 0.
+seed = int(os.environ["SIGNOFF_SEED"] or 0)
 current = noise_current(densities, sequence, seed, model_steps(sequence))
 
 # The model is linear in the current into sum, so the noise alone is the difference of the two runs.

@@ -102,7 +102,9 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
         f".include {folder / 'elaramp.sp'}",
         f".include {folder / 'fixture.sp'}",
         *pin_sources(sequence),
-        ".options method=gear reltol=1e-4",
+        # With the op-amp extracted, the operating point at slow, 1.32 V, 0 C and trim code 6 went to
+        # NaN through gmin and source stepping. 1e15 ohm from every node (1 fA at 1 V) lets it converge.
+        ".options method=gear reltol=1e-4 rshunt=1e15",
         ".control",
         "save " + " ".join(saves),
         f"tran {step:.6g} {stop:.6g}",
