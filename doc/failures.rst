@@ -362,3 +362,27 @@ through the whole clock and came out up to 30 ns ahead. One delay is now taken
 for each side, from the centroid of all its pulses together with each charge
 at turn-on, so the large bits weigh most (10.0 ns and 8.9 ns for the N and P
 sides of sample 1).
+
+Operating point lost with the op-amp extracted
+----------------------------------------------
+
+The first whole sign-off run with the op-amp extracted (clean clone of
+8130bb5) lost one trim run at slow, 1.32 V and 0 C, at trim code 6. Its
+operating point went to NaN through gmin stepping, source stepping and the
+transient operating point, while the same deck at code 16 converged. The
+same deck converged with the op-amp's schematic in place of its extraction,
+and failed with the extraction stripped of its capacitors and dummies, so the
+split devices alone changed Newton's path. Larger iteration limits, more
+gmin and source steps, other pivot tolerances, KLU, `.optran` and nodesets
+on the bias lines did not help. A 1e15 Ω shunt from every node (``rshunt``,
+1 fA at 1 V) did, and the whole-circuit decks of the command benches now
+carry it.
+
+Nominal model runs without a seed
+---------------------------------
+
+The same run lost the model bench's three nominal runs of row sndr_corners,
+because a corner's nominal run has no mismatch sample and an empty
+``SIGNOFF_SEED``, which the noise current's seed could not read. The row had
+been tried before the noise was added. A nominal run now seeds its noise with
+0, and a missing variable still stops the bench.
