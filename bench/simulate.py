@@ -26,6 +26,14 @@ RAMPED = {
 CLOCK = "Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)"
 
 
+# With the op-amp extracted, the whole circuit's operating point went to NaN through gmin and source
+# stepping at slow, 1.32 V, 0 C and trim code 6, and converged with 1e15 ohm from every node (1 fA at
+# 1 V). The shunt in turn lost the leak decay's at slow, 1.08 V, 0 C, which converges without it, so
+# a deck whose operating point is lost runs once more with the other setting.
+SHUNTS = ["", " rshunt=1e15"]
+OPERATING_POINT_LOST = "Transient op failed"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -102,9 +110,8 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
         f".include {folder / 'elaramp.sp'}",
         f".include {folder / 'fixture.sp'}",
         *pin_sources(sequence),
-        # With the op-amp extracted, the operating point at slow, 1.32 V, 0 C and trim code 6 went to
-        # NaN through gmin and source stepping. 1e15 ohm from every node (1 fA at 1 V) lets it converge.
-        ".options method=gear reltol=1e-4 rshunt=1e15",
+    ]
+    control = [
         ".control",
         "save " + " ".join(saves),
         f"tran {step:.6g} {stop:.6g}",
@@ -113,14 +120,19 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
         ".end",
     ]
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
-    (folder / data).unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    errors = [line for line in log.read_text(errors="replace").splitlines()
-              if line.lstrip().lower().startswith("error")]
+    for attempt, shunt in enumerate(SHUNTS):
+        deck.write_text("\n".join(lines + [f".options method=gear reltol=1e-4{shunt}"] + control) + "\n")
+        (folder / data).unlink(missing_ok=True)
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+        if OPERATING_POINT_LOST in text and attempt + 1 < len(SHUNTS):
+            print(f"note: {name} lost its operating point, run again with{SHUNTS[attempt + 1]}")
+            continue
+        break
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {deck}: {errors[:1]}, see {log}")
     if not (folder / data).exists():

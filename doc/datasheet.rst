@@ -432,7 +432,7 @@ kit's slow Liberty (1.08 V, 125 °C) and fast Liberty (1.32 V, -40 °C) with a
 Area
 ----
 
-The drawn core is measured on its layout. The other analog blocks are
+The drawn core and op-amp are measured on their layouts. The other analog blocks are
 estimated from the device sizes in their netlists: the gate area W·L plus
 the source and drain areas given for each MOS device, the drawn plate of
 each MIM capacitor and the body of each resistor, times the number of
@@ -472,10 +472,10 @@ utilisation of 35% (flow bench of run A).
      - 15,000
      -
    * - elaramp_opamp
-     - estimate
+     - drawn, measured
      - 3,143
-     - 6,300
-     -
+     - 8,955
+     - 141.61 µm by 63.24 µm
    * - elaramp_drivers
      - estimate
      - 759
@@ -499,7 +499,7 @@ utilisation of 35% (flow bench of run A).
    * - Total
      - estimate
      -
-     - about 150,000 (0.15 mm²)
+     - about 164,000 (0.16 mm²)
      -
 
 The bias block is the largest, because the P chain's mirror and diode have

@@ -375,8 +375,11 @@ and failed with the extraction stripped of its capacitors and dummies, so the
 split devices alone changed Newton's path. Larger iteration limits, more
 gmin and source steps, other pivot tolerances, KLU, `.optran` and nodesets
 on the bias lines did not help. A 1e15 Ω shunt from every node (``rshunt``,
-1 fA at 1 V) did, and the whole-circuit decks of the command benches now
-carry it.
+1 fA at 1 V) did. With the shunt in every whole-circuit deck, the next clean
+run (015e41f) lost the leak decay's operating point at slow, 1.08 V and
+0 C, trim code 6, which had converged without it. A deck of the command
+benches whose operating point is lost now runs once more with the other
+setting (``bench/simulate.py``), and fails when both lose it.
 
 Nominal model runs without a seed
 ---------------------------------

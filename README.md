@@ -26,49 +26,68 @@ typical.
 ## Results
 
 The figures below come from one whole run of `bash .ci/run` on a clean clone
-of commit 44f44a5 (`signoff run signoff/elaramp.toml`, then
-`signoff run signoff/elaramp_cells.toml`). Every analog block runs as
-transistors, the differentiator is co-simulated from its RTL, and the
-current-cell core `elaramp_cells` is extracted from its layout (capacitance
-only). The other blocks are simulated from their schematics with estimated
-wire loads. The SNDR and the model's image come from the real-number model,
-whose parameters come from block runs of the same netlists at the same
-corner and sample. The logic's figures come from Icarus and from the
-OpenROAD flow. The slope figures are the worst of the four supply and
-temperature extremes, each trimmed once at 1.2 V and 27 C.
+of commit 015e41f, with an empty HOME (`signoff run` on
+`signoff/elaramp.toml`, `signoff/elaramp_cells.toml` and
+`signoff/elaramp_opamp.toml`, side by side). Every analog block runs as
+transistors and the differentiator is co-simulated from its RTL. The
+current-cell core `elaramp_cells` and the op-amp `elaramp_opamp` are
+extracted from their layouts (capacitance only). The bias block, drivers,
+capacitor bank and leak are simulated from their schematics with estimated
+wire loads. The SNDR, the noise and the model's image come from the
+real-number model, whose parameters come from block runs of the same
+netlists at the same corner and sample. The logic's figures come from Icarus
+and from the OpenROAD flow. The slope figures are the worst of the four
+supply and temperature extremes, each trimmed once at 1.2 V and 27 C.
 
 | Figure | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
-| Ramp error, settled levels (LSB) | at most 1.0 | 0.304 | 0.074 | 0.396 | ramp | transistors |
-| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.57 | -58.30 | -59.02 | tone | transistors |
-| First image of the model on the same record (dBc) | printed | -58.57 | -58.35 | -59.01 | tone | model |
-| Model image against the transistors (dB) | at most 3 | 0.00 | 0.04 | 0.01 | tone | both |
-| Leak settling over the record (LSB) | printed | 0.018 | -0.036 | 0.116 | tone | transistors |
-| Power of the analog circuit during the tone (µW) | printed | 8.744 | 7.794 | 10.048 | tone | transistors |
+| Ramp error, settled levels (LSB) | at most 1.0 | 0.217 | 0.042 | 0.398 | ramp | transistors |
+| First image, fclk - fout (dBc) | at most -50, stretch -56 | -58.57 | -58.26 | -59.09 | tone | transistors |
+| First image of the model on the same record (dBc) | printed | -58.60 | -58.31 | -59.10 | tone | model |
+| Model image against the transistors (dB) | at most 3 | 0.03 | 0.05 | 0.01 | tone | both |
+| Model less transistors, rms under the tone (dB) | at most -49.7 | -56.09 | -51.85 | -58.53 | tone | both |
+| Leak settling over the record (LSB) | printed | 0.017 | -0.031 | 0.110 | tone | transistors |
+| Power of the analog circuit during the tone (µW) | printed | 8.742 | 7.791 | 10.045 | tone | transistors |
 | Power of the logic during the tone (µW) | printed | 3.941 | 3.286 | 5.068 | tone | OpenSTA |
-| Total power during the tone (µW) | at most 25, stretch 12 (tt) | 12.685 | 11.080 | 15.116 | tone | both |
-| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 71.0 | 74.9 | 66.7 | stab | transistors |
+| Total power during the tone (µW) | at most 25, stretch 12 (tt) | 12.682 | 11.077 | 15.113 | tone | both |
+| Integrator phase margin, codes 0 and 31 (deg) | at least 55 | 70.1 | 74.0 | 65.7 | stab | transistors |
+| Op-amp alone, 10 pF feedback into 10 pF (deg) | at least 55 | 70.5 | 74.6 | 66.0 | opamp_stab | extracted op-amp |
 | Trim code chosen at 1.2 V and 27 C | | 15 | 6 | 26 | trim | transistors |
-| Slope error after trim, worst extreme (%) | at most 1.5 | 0.355 | 0.085 | 0.318 | trim | transistors |
-| Slope error before trim, worst extreme (%) | printed | 0.77 | 9.69 | 10.00 | trim | transistors |
+| Slope error after trim, worst extreme (%) | at most 1.5 | 0.360 | 0.084 | 0.327 | trim | transistors |
+| Slope error before trim, worst extreme (%) | printed | 0.78 | 9.71 | 9.99 | trim | transistors |
 | Damped-integration corner, at the corner (kHz) | 2 to 6 | 3.33 | 2.49 | 4.93 | trim | transistors |
 | Wake-up after the supplies start (µs) | at most 60 | 54.5 | 54.5 | 46.5 | powerup | transistors |
-| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.17 | 0.34 | 0.08 | powerup_noclock | transistors |
-| SNDR, DC to fclk/2, worst of ten mismatch samples (dB) | at least 44 | 47.29 | | | model | model |
+| Output from vcm, power-up with a stopped clock (mV) | at most 1.1 | 0.21 | 0.38 | 0.13 | powerup_noclock | transistors |
+| SNDR with noise, DC to fclk/2, worst of ten mismatch samples (dB) | at least 44 | 49.75 | | | model | model |
+| SNDR with noise, nominal sample (dB) | at least 44 | 49.93 | 49.93 | 49.75 | model | model |
+| Output noise of the model, DC to fclk/2, ten samples (µV rms) | printed | 108.6 to 118.9 | | | model | model, from .noise |
 | Logic bench failures | 0 | 0 | | | logic | RTL and model |
 | Outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | Routing and antenna violations | 0 | 0 | | | flow | routed netlist |
 | Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 494.15 | | | flow | routed netlist |
 | Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.12 | | | flow | routed netlist |
 
-The SNDR of the ten samples lies between 47.29 and 51.41 dB. The flow's
+The SNDR of the ten samples lies between 49.75 and 50.73 dB (mean 50.14)
+with the model's noise, which takes 0.8 dB to 1.0 dB from each sample. The
+noise is an estimate from `.noise` runs of the static circuit, carried into
+the model as a current into `sum`; for sample 1 of the earlier record it
+splits into 70 µV from the idle circuit (op-amp, leak, bias and the vcm
+source), 46 µV and 69 µV from the N and P units' own noise, and 26 µV and
+37 µV from their shared bias lines (`doc/model_noise.rst`). The SNDR rose
+from 47.29 dB (worst, CI run on 44f44a5) when the model's array run moved
+to the macro's logic path, which reads bit currents up to 2% apart from the
+earlier run; that spread is open (`doc/model_difference.rst`). The flow's
 worst removal slack from the reset synchroniser is 0.26 ns (fast) and its
 worst recovery slack 998.38 ns (slow). The logic's power at each corner is
 OpenSTA's with that process's Liberty (typical 1.2 V 25 C, slow 1.08 V
 125 C, fast 1.32 V -40 C). The total power at tt meets the 25 µW limit and
-misses the 12 µW stretch by 0.685 µW. Of the logic's 3.94 µW at tt, the
-28 registers take 1.87 µW and the clock tree 0.42 µW (OpenSTA's report in
-the tone bench's run at tt of the same CI run).
+misses the 12 µW stretch by 0.682 µW.
+
+That run lost the leak decay's operating point at slow (design failure notes).
+The commit after it runs such a deck once more without the node shunt, and
+the trim's slow column above comes from `signoff sim signoff/elaramp.toml trim
+--corner slow` on that commit, where all five runs passed and one used the
+second setting. The whole `.ci/run` was not repeated on it.
 
 The same run judged the drawn core alone in its own configuration: DRC
 clean, LVS match, and bit 4's P to N current ratio within 0.61% of 1 over
@@ -91,6 +110,39 @@ The power counts both supply pins, iref times vdd, the power exchanged with
 vcm and vdump, and the logic's share from OpenSTA on the routed netlist with
 the tone's own switching activity. The datasheet, `doc/datasheet.rst`,
 gives the characteristics with their runs, the trim, the area and the plots.
+
+## CI time
+
+The table gives each bench's cost in the clean-clone run of `bash .ci/run` on
+015e41f, summed over its runs as the wall time of each run folder, with one
+ngspice thread a run and the three configurations side by side on 8 cores
+(the macro's on six, the drawn blocks' on two each). A model or tone run
+starts up to four block runs at once, which the sum does not count apart.
+That run took 43.8 minutes in all, against the specification's 30-minute
+aim and a target of at most 100 core-minutes, so the aim is missed and a
+2-core machine would take about two hours.
+
+| Bench | Runs | Whole-circuit simulated µs | Core-minutes | Longest run (min) |
+|---|---|---|---|---|
+| trim | 15 | 1,606 | 74.7 | 7.6 |
+| tone (with block runs, model and flow) | 3 | 329 | 34.3 | 12.1 |
+| ramp | 3 | 350 | 32.6 | 11.0 |
+| model (10 samples at tt, nominal at three corners) | 13 | | 36.3 | 3.1 |
+| powerup | 3 | 284 | 20.2 | 7.8 |
+| powerup_noclock | 3 | 152 | 7.1 | 3.5 |
+| stab | 3 | | 2.4 | 0.9 |
+| flow, logic | 2 | | 2.3 | 2.2 |
+| cells (drawn core, 10 samples at each corner) | 30 | | 46.0 | 4.4 |
+| opamp_stab (drawn op-amp) | 3 | | 0.8 | 0.4 |
+| Total | | 2,721 | 256.7 | |
+
+The trim's runs at the supply and temperature extremes now make the tester's
+code from one run at 1.2 V and 27 C and measure only their own slopes, which
+took its simulated time from 2,763 µs to 1,606 µs. The tone records at
+20 ns and the ramp at 10 ns (the print step record). What holds the rest is
+the number of whole-circuit runs that the rows ask for (27 at about 2 to
+12 minutes each), the model's block runs, which now drive the array through
+the co-simulated logic, and the drawn core's 30 mismatch runs.
 
 ## Current-cell core
 
