@@ -222,6 +222,16 @@ it came from the transistors, the model or the logic's tools.
        comes from OpenSTA on the routed netlist with the tone's activity,
        with the process's Liberty at each corner.
 
+Run A predates the drawn op-amp, the model's noise and its array run
+through the logic path. The README's results give the clean-clone CI run on
+015e41f, with the core and the op-amp extracted: first image -58.57, -58.26
+and -59.09 dBc, ramp error 0.217, 0.042 and 0.398 LSB, phase margin 70.1,
+74.0 and 65.7 degrees at tt, slow and fast, total power 12.682 µW at tt, and
+an SNDR with the model's noise of 49.75 dB to 50.73 dB over the ten samples,
+with 108.6 µV to 118.9 µV rms of output noise. That noise is an estimate
+from ``.noise`` runs of the static circuit, because ngspice has no periodic
+noise analysis. This table has not been redone from that run.
+
 Typ is the figure at tt, or for the SNDR the mean of the ten samples. Min and
 max are taken over tt, slow and fast, or over the samples. The slope rows
 give the worst of the four supply and temperature extremes at each corner,
@@ -542,3 +552,8 @@ checks each plot against its bench's figure. The plot's name in
 
    The drawn current-cell core, made by ``make layout-png`` from
    ``layout/elaramp_cells.py``.
+
+.. figure:: elaramp_opamp.png
+
+   The drawn op-amp, made by ``make layout-png`` from
+   ``layout/elaramp_opamp.py``.
