@@ -6,11 +6,10 @@ that the bench's corner and mismatch sample simulate, the core as extracted.
 
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from simulate import OSDI, ROOT, SimulationError
+from simulate import ROOT, SimulationError, run_deck, write_startup
 
 from elaramp.blocks import array_sequence, bit_cells, passives, read_loop
 from elaramp.loop import fit_loop
@@ -33,9 +32,7 @@ def _run(folder, name, settings, template=None, sources=()):
     """
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    startup = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / model}" for model in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(startup) + "\n")
+    write_startup(folder)
 
     deck = folder / f"{name}.sp"
     text = (ROOT / f"bench/blocks_{template or name}.sp").read_text().replace("$ROOT", str(ROOT))
@@ -49,12 +46,8 @@ def _run(folder, name, settings, template=None, sources=()):
     body = body.replace("\n.control", "\n" + overrides + ".control")
     deck.write_text("\n".join(lines) + "\n" + body)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
+    returncode, text, errors = run_deck(deck, folder, log)
+    if returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {deck}: {errors[:1]}, see {log}")
     return text
 

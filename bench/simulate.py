@@ -38,6 +38,23 @@ class SimulationError(RuntimeError):
     pass
 
 
+def write_startup(folder):
+    """ngspice's start-up file in folder: one thread and the kit's compiled models."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(deck, folder, log):
+    """Runs deck in folder with its log; returns ngspice's exit code, the log's text and its error lines."""
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    return result.returncode, text, errors
+
+
 def run_folder(supply_ramp=None, clock_delay=None):
     """The run's folder, with ngspice's start-up file and the project's decks.
 
@@ -48,9 +65,7 @@ def run_folder(supply_ramp=None, clock_delay=None):
     edge comes that many seconds late.
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    write_startup(folder)
     for source in ("spice/elaramp.sp", "bench/fixture.sp"):
         text = (ROOT / source).read_text().replace("$ROOT", str(ROOT))
         (folder / Path(source).name).write_text(text)
@@ -124,16 +139,12 @@ def simulate(name, sequence, stop, saves, trim_code, leak_on, vdd=None, temp=Non
     for attempt, shunt in enumerate(SHUNTS):
         deck.write_text("\n".join(lines + [f".options method=gear reltol=1e-4{shunt}"] + control) + "\n")
         (folder / data).unlink(missing_ok=True)
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+        returncode, text, errors = run_deck(deck, folder, log)
         if OPERATING_POINT_LOST in text and attempt + 1 < len(SHUNTS):
             print(f"note: {name} lost its operating point, run again with{SHUNTS[attempt + 1]}")
             continue
         break
-    if result.returncode != 0 or errors:
+    if returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {deck}: {errors[:1]}, see {log}")
     if not (folder / data).exists():
         raise SimulationError(f"ngspice wrote no waveform for {deck}, see {log}")
