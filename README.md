@@ -87,7 +87,11 @@ That run lost the leak decay's operating point at slow (design failure notes).
 The commit after it runs such a deck once more without the node shunt, and
 the trim's slow column above comes from `signoff sim signoff/elaramp.toml trim
 --corner slow` on that commit, where all five runs passed and one used the
-second setting. The whole `.ci/run` was not repeated on it.
+second setting. The whole `.ci/run` was not repeated on it. The other trim
+figures of the table ran with the shunt, which the final commit adds only
+on a retry. Without it the worst tt extreme (1.32 V, 0 C) reads 0.338%
+(CI run on 8130bb5, and `signoff sim` on the final commit) against 0.360%
+with it, so the shunt moves the slope figures by about 0.02%.
 
 The same run judged the drawn core alone in its own configuration: DRC
 clean, LVS match, and bit 4's P to N current ratio within 0.61% of 1 over
