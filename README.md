@@ -334,7 +334,7 @@ tone's codes and gives the activity to OpenSTA for the logic's power.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, the array's parent `elaramp_array.sp` and the macro `elaramp.sp` |
+| spice/ | one block a file, the array's parent `elaramp_array.sp` and the macro `elaramp.sp`. `spice/elaramp.sp` names the array's netlist and the differentiator's image (`build/elaramp_diff.vvp`, made by `make`) through `$ROOT`, which must be replaced in the text by the project's root before ngspice reads it. ngspice does not expand it in d_cosim's arguments, and with the image missing d_cosim only warns and the logic stays in reset. |
 | layout/ | the scripts that draw the current-cell core and the op-amp |
 | rtl/ | the differentiator and its d_cosim wrapper |
 | model/ | the real-number model and its driver for runs |
