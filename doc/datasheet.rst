@@ -448,7 +448,7 @@ the source and drain areas given for each MOS device, the drawn plate of
 each MIM capacitor and the body of each resistor, times the number of
 devices. The estimate multiplies this device area by 2 to allow for wiring,
 spacing, wells and guard rings, which is the ratio that the drawn core
-shows (26,311 µm² drawn against 12,769 µm² of devices). The two 10 pF MIM
+shows (26,606 µm² drawn against 12,769 µm² of devices). The two 10 pF MIM
 capacitors of the switch rails in ``elaramp_drivers`` (81.6 µm square each)
 are not drawn and are not in the core's extraction. They are counted in
 their own row below at their plate area, 6,659 µm² each, with no allowance
@@ -469,8 +469,8 @@ utilisation of 35% (flow bench of run A).
    * - elaramp_cells
      - drawn, measured
      - 12,769
-     - 26,311
-     - 214.09 µm by 122.90 µm
+     - 26,606
+     - 216.49 µm by 122.90 µm
    * - elaramp_bias
      - estimate
      - 39,648

@@ -389,3 +389,16 @@ because a corner's nominal run has no mismatch sample and an empty
 ``SIGNOFF_SEED``, which the noise current's seed could not read. The row had
 been tried before the noise was added. A nominal run now seeds its noise with
 0, and a missing variable still stops the bench.
+
+N stacks far from a substrate tie
+---------------------------------
+
+The drawn core of 9babe4c tied the N row to the substrate only by the strip
+under its sources. Each N stack is 91 µm tall, so all 67 columns lay more
+than 20 µm from a tie above about 22 µm, against the kit's latch-up rule
+LU.b (any part of N+Activ in PWell within 20 µm of a pSD tie). Four tie
+strips now stand in widened gaps between N columns, symmetric about the
+centre column, each cut where the gate lines cross and strapped to vss on
+Metal2. A KLayout check of the rule on the new GDS, N+Activ less the ties
+grown by 20 µm in 0.5 µm octagon steps as the kit's deck grows them, leaves
+nothing, and nothing at 15 µm either. The core grew by 2.4 µm in width.

@@ -21,16 +21,22 @@ SPARE_TRACK = 6
 # floorplan, um
 N_COLUMN0 = 2.0
 N_BOTTOM = 2.0
-N_NODE_X = [109.3 + TRACK_PITCH * j for j in range(7)]
-SUM_X, VDUMP_X = 113.7, 114.3
-SWITCH_X = 116.0
-VSS_X, VDDA_X = 136.2, 136.8
-P_NODE_X = [137.6 + TRACK_PITCH * j for j in range(7)]
-P_CENTRE = 177.45
+# substrate-tie strips in the N row, between columns t and t + 1 for each t, keep every
+# part of an N stack within 20 um of a tie (latch-up rule LU.b). They stand symmetric
+# about the centre column, so no bit's centroid moves. The gap is the tie's Activ and
+# pSD, with pSD 0.3 um from the gates on each side.
+N_TIES_AFTER = (-25, -8, 7, 24)
+N_TIE_GAP = 1.2
+N_NODE_X = [111.7 + TRACK_PITCH * j for j in range(7)]
+SUM_X, VDUMP_X = 116.1, 116.7
+SWITCH_X = 118.4
+VSS_X, VDDA_X = 138.6, 139.2
+P_NODE_X = [140.0 + TRACK_PITCH * j for j in range(7)]
+P_CENTRE = 179.85
 # a row holds a stack, its drain strip and the well-tie band under the next row
 P_ROW_PITCH = P_STACK["unit"] + P_STACK["cascode"] + 3.4
 P_ROWS = {row: 2.3 + P_ROW_PITCH * (row + 1) for row in (-1, 0, 1)}
-VBP_X, VBPC_X = 214.0, 214.6
+VBP_X, VBPC_X = 216.4, 217.0
 N_SWITCH_BOTTOM, N_SWITCH_PITCH = 2.8, 5.0
 P_SWITCH_BOTTOM, P_SWITCH_PITCH = 52.0, 5.3
 
@@ -133,7 +139,9 @@ def dummy_unit(spec, x, y, side, strap_bottom, strap_top):
 # n row: one row of 67 columns, sources on vss at the bottom
 
 n_spec = N_STACK
-n_columns = {p: N_COLUMN0 + n_spec["pitch"] * (p + 33) for p in range(-33, 34)}
+n_tie_extra = N_TIE_GAP - (n_spec["pitch"] - n_spec["width"])
+n_columns = {p: N_COLUMN0 + n_spec["pitch"] * (p + 33) + n_tie_extra * sum(t < p for t in N_TIES_AFTER)
+             for p in range(-33, 34)}
 n_role = n_roles()
 n_track_y = [N_BOTTOM + n_spec["track"] + TRACK_PITCH * j for j in range(7)]
 n_drain = drain_top(n_spec, N_BOTTOM)
@@ -160,7 +168,8 @@ rect("metal1", n_columns[32] - 0.3, n_drain, right + 0.155, n_drain + 0.62)
 for offset, name in ((n_spec["unit_line"], "vbn"), (n_spec["cascode_line"], "vbnc")):
     y = N_BOTTOM + offset
     for p in range(-32, 31):
-        gate_bridge(n_spec, n_columns[p], n_columns[p + 1], y, True)
+        if p not in N_TIES_AFTER:
+            gate_bridge(n_spec, n_columns[p], n_columns[p + 1], y, True)
     rect("metal1", n_columns[-32] - 0.5, y - 0.15, n_columns[31] + 0.5, y + 0.15)
     port("metal1", name, n_columns[-32], y)
 
@@ -170,6 +179,21 @@ rect("metal1", n_tap_left, N_BOTTOM - 1.3, VSS_X + 0.155, N_BOTTOM + 0.23)
 tap_length = n_columns[33] + 1.2 - n_tap_left
 place(pcell("ptap1", w="%gu" % tap_length, l="0.78u"), pya.Trans(nm(n_tap_left), nm(N_BOTTOM - 1.2)))
 via1(VSS_X, N_BOTTOM - 0.5)
+
+# tie strips from the tie above up to the stacks' top, cut where the gate lines cross;
+# the lowest part meets the vss bar, and a Metal2 strap carries vss to the others
+n_stack_top = N_BOTTOM + n_spec["unit"] + n_spec["cascode"] + 1.06
+n_tie_cuts = [N_BOTTOM - 0.42] + [N_BOTTOM + n_spec[line] + sign * 0.6
+                                   for line in ("unit_line", "cascode_line") for sign in (-1, 1)] + [n_stack_top]
+for t in N_TIES_AFTER:
+    x = (n_columns[t] + n_columns[t + 1]) / 2
+    vias = []
+    for bottom, top in zip(n_tie_cuts[::2], n_tie_cuts[1::2]):
+        place(pcell("ptap1", w="0.36u", l="%gu" % round(top - bottom, 3)), pya.Trans(nm(x - 0.18), nm(bottom)))
+        vias.append(round((bottom + top) / 2, 3))
+        rect("metal1", x - 0.145, vias[-1] - 0.3, x + 0.145, vias[-1] + 0.3)
+        via1(x, vias[-1])
+    rect("metal2", x - 0.15, vias[0] - 0.3, x + 0.15, vias[-1] + 0.3)
 
 # n node tracks to their verticals at the array's side
 for j, users in track_users.items():

@@ -155,9 +155,12 @@ and cascode, each stack with its own middle net), the edge dummies and the
 steering switches. `layout/elaramp_cells.py` draws it from the kit's PCells.
 The N units stand in one row of 67 columns and the P units in three rows of
 23, and every bit's units are placed symmetrically about the centre of their
-array. The drawn core is 214.09 µm by 122.90 µm (26,311 µm²). Its own
-configuration, `signoff/elaramp_cells.toml`, judges DRC, LVS and the bit 4
-P to N current ratio over ten mismatch samples at each corner.
+array. Four substrate-tie strips stand between N columns, symmetric about the
+centre, so that no part of an N stack lies more than 20 µm from a tie, as the
+kit's latch-up rule LU.b asks. The drawn core is 216.49 µm by 122.90 µm
+(26,606 µm²). Its own configuration, `signoff/elaramp_cells.toml`, judges
+DRC, LVS and the bit 4 P to N current ratio over ten mismatch samples at each
+corner.
 `make check-layout` checks that each bit's centroid lies on its array's
 centre, which LVS cannot see.
 
