@@ -372,14 +372,14 @@ Mismatch at tt
 ~~~~~~~~~~~~~~
 
 The sweeps below ran ten fixed-seed mismatch samples at tt outside CI, on
-commit fb2b16d, whose circuit is that of run A, with the core extracted. In
-the ramp mismatch record, the ramp error lies between 0.15 and 1.01 LSB at
-1.2 V and between 0.12 and 1.10 LSB at 1.32 V, so three of the twenty runs
-miss 1.0 LSB, all at code 0 after the fall from 255. This miss is open. In
-the trim mismatch record, every sample stays within the slope row at the
-four supply and temperature extremes, worst 0.54% at 1.08 V and 70 °C. Run A also judged the
-drawn core alone: bit 4's P to N current ratio lies within 0.61% of 1 over
-ten samples at each corner, against a limit of 1.06%.
+commit e8bcdee, with the core and the op-amp extracted. In the ramp mismatch
+record, the ramp error lies between 0.19 and 1.44 LSB at 1.2 V and between
+0.21 and 1.45 LSB at 1.32 V, so one sample misses 1.0 LSB at both supplies,
+at code 0 after the fall from 255. This miss is open. In the trim mismatch
+record, every sample stays within the slope row at the four supply and
+temperature extremes, worst 0.74% at 1.32 V and 0 °C. Run A also judged
+the drawn core alone: bit 4's P to N current ratio lies within 0.61% of 1
+over ten samples at each corner, against a limit of 1.06%.
 
 Logic
 -----

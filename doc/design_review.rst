@@ -94,8 +94,8 @@ not met, it is on the pending list (``signoff/pending``).
        and is carried by the budget.
      - ``make trim-mismatch`` (10 samples at tt, each at the four supply and
        temperature extremes, see D4): every sample within the row, worst
-       0.54% (the trim mismatch record, core extracted, 22 µm P units, made
-       on fb2b16d).
+       0.74% (the trim mismatch record, core and op-amp extracted, 22 µm P
+       units, made on e8bcdee).
    * - R8
      - A stopped clock holds the last step's current and rails the output.
      - minor
@@ -163,14 +163,17 @@ not met, it is on the pending list (``signoff/pending``).
        supply range (four attempts under ``doc/attempts``). The arrays' own
        mismatch remains: with every unit drawn as its own instance, four
        of ten samples missed at 1.2 V and five at 1.32 V with 14 µm P
-       units. With the P units 22 µm long (design failure notes) two
-       samples miss at 1.2 V (1.006 and 1.010 LSB) and one at 1.32 V
-       (1.097 LSB). Open: a P to N ratio trim, set by the production trim
-       from full-scale steps, is the further fix, not yet built.
-     - ``make ramp-mismatch`` (ten samples at tt, 1.2 V and 1.32 V, core
-       extracted, 22 µm P units): nominal 0.30 and 0.14 LSB, samples 0.15
-       to 1.01 LSB and 0.12 to 1.10 LSB (the ramp mismatch record); with
-       14 µm units 0.33 to 2.16 and 0.34 to 2.19 LSB; row pending.
+       units. With the P units 22 µm long (design failure notes) and the
+       N row's tie strips, one sample misses at both supplies (1.438 LSB
+       at 1.2 V and 1.453 LSB at 1.32 V). Open: a P to N ratio trim, set
+       by the production trim from full-scale steps, is the further fix,
+       not yet built.
+     - ``make ramp-mismatch`` on e8bcdee (ten samples at tt, 1.2 V and
+       1.32 V, core and op-amp extracted, 22 µm P units): nominal 0.32 and
+       0.26 LSB, samples 0.19 to 1.44 LSB and 0.21 to 1.45 LSB (the ramp
+       mismatch record); on fb2b16d without the tie strips 0.15 to 1.01 LSB
+       and 0.12 to 1.10 LSB; with 14 µm units 0.33 to 2.16 and 0.34 to
+       2.19 LSB; row pending.
    * - D2
      - The switch rails and the bias lines charged from tens of nanoamperes,
        so after power-up the first step was lost and steps stayed 6 to 7
@@ -201,9 +204,10 @@ not met, it is on the pending list (``signoff/pending``).
      - serious
      - ``make trim-mismatch`` trims each sample once at 1.2 V and 27 C and
        measures its slopes at the four supply and temperature extremes.
-     - ``make trim-mismatch``: ten samples, worst 0.54% at 1.08 V and 70 C
-       (sample 3, row at most 1.5%), core extracted, 22 µm P units, made on
-       fb2b16d. With 14 µm P units the worst was 1.12%.
+     - ``make trim-mismatch``: ten samples, worst 0.74% at 1.32 V and 0 C
+       (sample 10, row at most 1.5%), core and op-amp extracted, 22 µm P
+       units, made on e8bcdee. On fb2b16d the worst was 0.54%, and with
+       14 µm P units 1.12%.
    * - E3
      - An ideal first-order hold of the tone's codes, with no loop, charge or
        mismatch, reads -59.65 dBc, within 0.63 dB to 1.35 dB of the

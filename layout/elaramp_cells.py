@@ -23,8 +23,8 @@ N_COLUMN0 = 2.0
 N_BOTTOM = 2.0
 # substrate-tie strips in the N row, between columns t and t + 1 for each t, keep every
 # part of an N stack within 20 um of a tie (latch-up rule LU.b). They stand symmetric
-# about the centre column, so no bit's centroid moves. The gap is the tie's Activ and
-# pSD, with pSD 0.3 um from the gates on each side.
+# about the centre column, so no bit's centroid moves. The 1.2 um gap holds the tie's
+# 0.36 um Activ in 0.42 um of pSD, which stays 0.39 um from the gates (0.3 um at least).
 N_TIES_AFTER = (-25, -8, 7, 24)
 N_TIE_GAP = 1.2
 N_NODE_X = [111.7 + TRACK_PITCH * j for j in range(7)]

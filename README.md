@@ -100,15 +100,25 @@ The full-scale P to N ratio of those samples lies within 0.9963 to 1.0046.
 The longer P units moved the systematic P to N ratio: the ramp error at tt
 is 0.30 LSB against 0.10 LSB with 14 µm units.
 
-`make ramp-mismatch` on fb2b16d (22 µm P units, core extracted, the same
-circuit) misses 1.0 LSB on two of ten samples at 1.2 V (1.006 and
-1.010 LSB) and one at 1.32 V (1.097 LSB); with 14 µm units four and five
-samples missed, worst 2.19 LSB. These three misses stay on the pending list.
-`make trim-mismatch` on fb2b16d kept all ten samples within the slope row at
-the four supply and temperature extremes, worst 0.54% (sample 3 at 1.08 V
-and 70 C). `make crossings` on fb2b16d (core extracted) met stab, ramp and
-trim at all five crossings. The smallest margin there is the ramp at fast,
-1.08 V and 70 C (0.74 LSB).
+`make ramp-mismatch` on e8bcdee (22 µm P units, core and op-amp extracted,
+the N row with its tie strips) misses 1.0 LSB on one of ten samples, sample 8,
+at both supplies (1.438 LSB at 1.2 V and 1.453 LSB at 1.32 V). On fb2b16d,
+with the op-amp's schematic and no tie strips, two samples missed at 1.2 V
+(1.006 and 1.010 LSB) and one at 1.32 V (1.097 LSB), and with 14 µm units
+four and five samples missed, worst 2.19 LSB. The tie strips changed the
+order of the devices in the core's extraction, so each sample's draws fall
+on other devices: sample 8 at 1.2 V read 0.543 LSB on 9babe4c (`signoff sim`
+of the same bench and samples at 1.2 V, where sample 5 missed at 1.138 LSB)
+and 1.438 LSB on e8bcdee. The nominal run at
+1.2 V read 0.217 LSB on 9babe4c and 0.315 LSB on e8bcdee with the bench's
+relative tolerance of 1e-4, and 0.205 and 0.211 LSB with both nominal decks
+rerun in ngspice at 1e-5, so the strips themselves move it by about
+0.01 LSB. The misses stay on the pending list.
+`make trim-mismatch` on e8bcdee kept all ten samples within the slope row at
+the four supply and temperature extremes, worst 0.74% (sample 10 at 1.32 V
+and 0 C). `make crossings` on e8bcdee (core and op-amp extracted) met stab,
+ramp and trim at all five crossings. The smallest margin there is the ramp
+at fast, 1.08 V and 70 C (0.77 LSB).
 
 The power counts both supply pins, iref times vdd, the power exchanged with
 vcm and vdump, and the logic's share from OpenSTA on the routed netlist with
