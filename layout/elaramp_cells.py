@@ -27,16 +27,21 @@ N_BOTTOM = 2.0
 # 0.36 um Activ in 0.42 um of pSD, which stays 0.39 um from the gates (0.3 um at least).
 N_TIES_AFTER = (-25, -8, 7, 24)
 N_TIE_GAP = 1.2
-N_NODE_X = [111.7 + TRACK_PITCH * j for j in range(7)]
-SUM_X, VDUMP_X = 116.1, 116.7
-SWITCH_X = 118.4
-VSS_X, VDDA_X = 138.6, 139.2
-P_NODE_X = [140.0 + TRACK_PITCH * j for j in range(7)]
-P_CENTRE = 179.85
+N_TIE_EXTRA = N_TIE_GAP - (N_STACK["pitch"] - N_STACK["width"])
+# the N row ends at its right dummy's gate stubs, 0.6 um beyond its Activ, and all that
+# stands right of the row is placed from there
+N_ROW_END = (N_COLUMN0 + N_STACK["pitch"] * 66 + N_TIE_EXTRA * len(N_TIES_AFTER)
+             + N_STACK["width"] / 2 + 0.6)
+N_NODE_X = [N_ROW_END + 0.6 + TRACK_PITCH * j for j in range(7)]
+SUM_X, VDUMP_X = N_ROW_END + 5.0, N_ROW_END + 5.6
+SWITCH_X = N_ROW_END + 7.3
+VSS_X, VDDA_X = N_ROW_END + 27.5, N_ROW_END + 28.1
+P_NODE_X = [N_ROW_END + 28.9 + TRACK_PITCH * j for j in range(7)]
+P_CENTRE = N_ROW_END + 68.75
 # a row holds a stack, its drain strip and the well-tie band under the next row
 P_ROW_PITCH = P_STACK["unit"] + P_STACK["cascode"] + 3.4
 P_ROWS = {row: 2.3 + P_ROW_PITCH * (row + 1) for row in (-1, 0, 1)}
-VBP_X, VBPC_X = 216.4, 217.0
+VBP_X, VBPC_X = N_ROW_END + 105.3, N_ROW_END + 105.9
 N_SWITCH_BOTTOM, N_SWITCH_PITCH = 2.8, 5.0
 P_SWITCH_BOTTOM, P_SWITCH_PITCH = 52.0, 5.3
 
@@ -139,8 +144,7 @@ def dummy_unit(spec, x, y, side, strap_bottom, strap_top):
 # n row: one row of 67 columns, sources on vss at the bottom
 
 n_spec = N_STACK
-n_tie_extra = N_TIE_GAP - (n_spec["pitch"] - n_spec["width"])
-n_columns = {p: N_COLUMN0 + n_spec["pitch"] * (p + 33) + n_tie_extra * sum(t < p for t in N_TIES_AFTER)
+n_columns = {p: N_COLUMN0 + n_spec["pitch"] * (p + 33) + N_TIE_EXTRA * sum(t < p for t in N_TIES_AFTER)
              for p in range(-33, 34)}
 n_role = n_roles()
 n_track_y = [N_BOTTOM + n_spec["track"] + TRACK_PITCH * j for j in range(7)]

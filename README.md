@@ -109,11 +109,12 @@ four and five samples missed, worst 2.19 LSB. The tie strips changed the
 order of the devices in the core's extraction, so each sample's draws fall
 on other devices: sample 8 at 1.2 V read 0.543 LSB on 9babe4c (`signoff sim`
 of the same bench and samples at 1.2 V, where sample 5 missed at 1.138 LSB)
-and 1.438 LSB on e8bcdee. The nominal run at
-1.2 V read 0.217 LSB on 9babe4c and 0.315 LSB on e8bcdee with the bench's
-relative tolerance of 1e-4, and 0.205 and 0.211 LSB with both nominal decks
-rerun in ngspice at 1e-5, so the strips themselves move it by about
-0.01 LSB. The misses stay on the pending list.
+and 1.438 LSB on e8bcdee. The nominal run at 1.2 V read 0.217 LSB on
+9babe4c and 0.315 LSB on e8bcdee with the bench's relative tolerance of
+1e-4, and 0.205 and 0.211 LSB with both nominal decks rerun in ngspice at
+1e-5, so the strips themselves move it by about 0.01 LSB. All these ramp
+figures are of the core and op-amp extracted, the other blocks' schematics.
+The misses stay on the pending list.
 `make trim-mismatch` on e8bcdee kept all ten samples within the slope row at
 the four supply and temperature extremes, worst 0.74% (sample 10 at 1.32 V
 and 0 C). `make crossings` on e8bcdee (core and op-amp extracted) met stab,
@@ -128,34 +129,36 @@ gives the characteristics with their runs, the trim, the area and the plots.
 ## CI time
 
 The table gives each bench's cost in the clean-clone run of `bash .ci/run` on
-015e41f, summed over its runs as the wall time of each run folder, with one
-ngspice thread a run and the three configurations side by side on 8 cores
-(the macro's on six, the drawn blocks' on two each). A model or tone run
-starts up to four block runs at once, which the sum does not count apart.
-That run took 43.8 minutes in all, against the specification's 30-minute
-aim and a target of at most 100 core-minutes, so the aim is missed and a
-2-core machine would take about two hours.
+a31333d, summed over its runs as the wall time of each run folder (first to
+last file written), with one ngspice thread a run and the three
+configurations side by side on 8 cores (the macro's on six, the drawn
+blocks' on two each). A model or tone run starts up to four block runs at
+once, which the sum does not count apart. That run took 40.2 minutes in all,
+against the specification's 30-minute aim and a target of at most
+100 core-minutes, so the aim is missed and a 2-core machine would take about
+two hours. The simulated times are those of the decks, which that commit did
+not change.
 
 | Bench | Runs | Whole-circuit simulated µs | Core-minutes | Longest run (min) |
 |---|---|---|---|---|
-| trim | 15 | 1,606 | 74.7 | 7.6 |
-| tone (with block runs, model and flow) | 3 | 329 | 34.3 | 12.1 |
-| ramp | 3 | 350 | 32.6 | 11.0 |
-| model (10 samples at tt, nominal at three corners) | 13 | | 36.3 | 3.1 |
-| powerup | 3 | 284 | 20.2 | 7.8 |
-| powerup_noclock | 3 | 152 | 7.1 | 3.5 |
-| stab | 3 | | 2.4 | 0.9 |
-| flow, logic | 2 | | 2.3 | 2.2 |
-| cells (drawn core, 10 samples at each corner) | 30 | | 46.0 | 4.4 |
-| opamp_stab (drawn op-amp) | 3 | | 0.8 | 0.4 |
-| Total | | 2,721 | 256.7 | |
+| trim | 15 | 1,606 | 77.0 | 7.4 |
+| tone (with block runs) | 3 | 329 | 30.3 | 10.8 |
+| ramp | 3 | 350 | 30.6 | 10.4 |
+| model (10 samples at tt, nominal at three corners) | 13 | | 31.6 | 2.8 |
+| powerup | 3 | 284 | 15.4 | 6.0 |
+| powerup_noclock | 3 | 152 | 4.8 | 2.4 |
+| stab | 3 | | 2.4 | 0.8 |
+| flow, logic | 2 | | 2.1 | 2.0 |
+| cells (drawn core, 10 samples at each corner) | 30 | | 43.6 | 3.6 |
+| opamp_stab (drawn op-amp) | 3 | | 0.7 | 0.4 |
+| Total | | 2,721 | 238.5 | |
 
 The trim's runs at the supply and temperature extremes now make the tester's
 code from one run at 1.2 V and 27 C and measure only their own slopes, which
 took its simulated time from 2,763 µs to 1,606 µs. The tone records at
 20 ns and the ramp at 10 ns (the print step record). What holds the rest is
 the number of whole-circuit runs that the rows ask for (27 at about 2 to
-12 minutes each), the model's block runs, which now drive the array through
+11 minutes each), the model's block runs, which now drive the array through
 the co-simulated logic, and the drawn core's 30 mismatch runs.
 
 ## Current-cell core
